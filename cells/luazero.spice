@@ -1,0 +1,42 @@
+.subckt luazero vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ code3 code2 code1 code0 vdd vdig vss
+
+* timing and reset
+xclk clk phs phsb phse phseb phi phib phie phieb vdig vss luazero_clockgen
+xrst rst rst_n vdig vss sg13g2_inv_2
+xrstb rstb rst vdig vss sg13g2_inv_2
+
+* input network and trim
+xbootp vinp busp sin sinb vdd vss luazero_bootstrap
+xbootn vinn busn sin sinb vdd vss luazero_bootstrap
+xsamp busp busn sin sinb vrefp vrefn vcm vcmi sump sumn outp outn y3 y2 y1 y0 phs phsb phse phi phib
++ cal_short rst rstb vdd vdig vss luazero_sampler
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 sump sumn vrefp vrefn vcmi phse phi phib vdd vdig vss
++ luazero_trim_dac
+
+* integrator
+xop sumn sump outp outn outp outn cmc vcm phs phsb phi phib rst rstb vbp vbnc vdd vss luazero_opamp
+xbias ibias vcmi vbcomp vbp vbnc vdd vss luazero_bias
+
+* quantizer
+xarra cinp cinn outp outn sump sumn ba3 ba2 ba1 ba0 trk_a trkb_a trke_a cmp_a dmp_a dsw_a vrefp vrefn vcmi
++ vdd vdig vss luazero_sar_array
+xarrb cinp cinn outp outn sump sumn bb3 bb2 bb1 bb0 trk_b trkb_b trke_b cmp_b dmp_b dsw_b vrefp vrefn vcmi
++ vdd vdig vss luazero_sar_array
+xarrc cinp cinn outp outn sump sumn bc3 bc2 bc1 bc0 trk_c trkb_c trke_c cmp_c dmp_c dsw_c vrefp vrefn vcmi
++ vdd vdig vss luazero_sar_array
+xcmp cinp cinn clkc cop con valid vbcomp vdd vss luazero_comparator
+xlogic phs phse phi rst_n cop con valid clkc done
++ trk_a trkb_a trke_a cmp_a dmp_a dsw_a ba3 ba2 ba1 ba0
++ trk_b trkb_b trke_b cmp_b dmp_b dsw_b bb3 bb2 bb1 bb0
++ trk_c trkb_c trke_c cmp_c dmp_c dsw_c bc3 bc2 bc1 bc0
++ y3 y2 y1 y0 code3 code2 code1 code0 s0 s1 s2 vdig vss luazero_sar_logic
+
+* estimated wire loads of the long nets
+cw_sump sump vss 30f
+cw_sumn sumn vss 30f
+cw_outp outp vss 40f
+cw_outn outn vss 40f
+cw_cinp cinp vss 10f
+cw_cinn cinn vss 10f
+.ends luazero

@@ -1,0 +1,35 @@
+.subckt luazero_comparator inp inn clkc outp outn valid vbcomp vdd vss
+
+* clock
+xm_ckn clkcb clkc vss vss sg13_lv_nmos w=0.74u l=0.13u
+xm_ckp clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_cdn clkcd clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_cdp clkcd clkcb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* tail current source and switch
+xm_src tail1 vbcomp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 20x the 4 uA bias diode
+xm_sw tail clkcb tail1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ small drop at ss_cold headroom
+
+* input pair, drains reset low
+xm_ina da inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
+xm_inb db inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
+xm_rda da clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_rdb db clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* latch, held high while da and db are low
+xm_pua oa da vdd vdd sg13_lv_pmos w=2u l=0.13u $ holds the latch up until da nears vdd - vtp
+xm_pub ob db vdd vdd sg13_lv_pmos w=2u l=0.13u $ holds the latch up until db nears vdd - vtp
+xm_lpa oa ob vdd vdd sg13_lv_pmos w=1u l=0.2u $ offset divided by first stage gain
+xm_lpb ob oa vdd vdd sg13_lv_pmos w=1u l=0.2u $ offset divided by first stage gain
+xm_lna oa ob tail2 vss sg13_lv_nmos w=2u l=0.2u $ offset divided by first stage gain
+xm_lnb ob oa tail2 vss sg13_lv_nmos w=2u l=0.2u $ offset divided by first stage gain
+xm_t2 tail2 clkcd vss vss sg13_lv_nmos w=1u l=0.13u $ weaker than the hold devices
+
+* output
+xm_bpa outn oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ trip point below latch common mode dip
+xm_bna outn oa vss vss sg13_lv_nmos w=1u l=0.13u $ trip point below latch common mode dip
+xm_bpb outp ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ trip point below latch common mode dip
+xm_bnb outp ob vss vss sg13_lv_nmos w=1u l=0.13u $ trip point below latch common mode dip
+x_valid valid outp outn vdd vss sg13g2_or2_1
+
+.ends

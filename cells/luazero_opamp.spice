@@ -1,0 +1,67 @@
+.subckt luazero_opamp inp inn outp outn senp senn cmc vcm phs phsb phi phib rst rstb vbp vbnc vdd vss
+
+* input pair
+xtail tail vbp vdd vdd sg13_lv_pmos w=92u l=0.13u ng=10 $ 27 uA mirrored from the vbp diode
+xinp ap inp tail tail sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2 for offset
+xinn an inn tail tail sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2 for offset
+
+* cascodes
+xcpp o1p vss ap ap sg13_lv_pmos w=10u l=1u ng=2 $ vsg puts the input pair drains near 0.55 v
+xcpn o1n vss an an sg13_lv_pmos w=10u l=1u ng=2 $ vsg puts the input pair drains near 0.55 v
+xcnp o1p vbnc xp vss sg13_lv_nmos w=16u l=1u ng=2 $ low vdsat, long l for gain
+xcnn o1n vbnc xn vss sg13_lv_nmos w=16u l=1u ng=2 $ low vdsat, long l for gain
+
+* first stage loads
+* Each side sinks through one device gated by each output, so the pair is a diode
+* for common mode and cancels for the differential signal.
+xlpp xp o1p vss vss sg13_lv_nmos w=4u l=1u $ first stage output near 0.35 v
+xlpn xp o1n vss vss sg13_lv_nmos w=4u l=1u $ first stage output near 0.35 v
+xlnn xn o1n vss vss sg13_lv_nmos w=4u l=1u $ first stage output near 0.35 v
+xlnp xn o1p vss vss sg13_lv_nmos w=4u l=1u $ first stage output near 0.35 v
+
+* output stage
+xdp outp o1p vss vss sg13_lv_nmos w=15.5u l=0.5u ng=4 $ 45 uA, ratio to the loads
+xdn outn o1n vss vss sg13_lv_nmos w=15.5u l=0.5u ng=4 $ 45 uA, ratio to the loads
+xsp outp cmc vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 $ density matches the vbp diode, so the output common mode lands on vcm
+xsn outn cmc vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 $ density matches the vbp diode, so the output common mode lands on vcm
+
+* cascode compensation
+xccp outp xp cap_cmim w=16u l=16u $ 0.39 pf, about 80 deg margin in phase i
+xccn outn xn cap_cmim w=16u l=16u $ 0.39 pf, about 80 deg margin in phase i
+
+* cmfb sense
+* The sense inputs are ports of their own, tied to the outputs above this cell, so that a
+* loop-gain bench can open the common-mode loop at the output pins.
+xcmp csp cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
+xcmn csn cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
+xscp1 csp rstb senp vss sg13_lv_nmos w=0.5u l=0.13u
+xscp2 csp rst senp vdd sg13_lv_pmos w=0.5u l=0.13u
+xscn1 csn rstb senn vss sg13_lv_nmos w=0.5u l=0.13u
+xscn2 csn rst senn vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* reset preset
+* In reset the sense capacitors hold vcm - vbp with the source gates on vbp, which is the
+* charge they carry in steady state, so the loop starts settled when reset falls.
+xrcp1 csp rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xrcp2 csp rstb vcm vdd sg13_lv_pmos w=0.3u l=0.13u
+xrcn1 csn rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xrcn2 csn rstb vcm vdd sg13_lv_pmos w=0.3u l=0.13u
+xrcm cmc rstb vbp vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* cmfb refresh
+* The refresh capacitors meet the outputs in phase s, where the load is light.
+xcrp ap2 bp2 cap_cmim w=5.9u l=5.9u $ 53 fF, quarter of the sense capacitor
+xcrn an2 bn2 cap_cmim w=5.9u l=5.9u $ 53 fF, quarter of the sense capacitor
+xfp1 ap2 phs senp vss sg13_lv_nmos w=0.3u l=0.13u
+xfp2 ap2 phsb senp vdd sg13_lv_pmos w=0.3u l=0.13u
+xfn1 an2 phs senn vss sg13_lv_nmos w=0.3u l=0.13u
+xfn2 an2 phsb senn vdd sg13_lv_pmos w=0.3u l=0.13u
+xgp bp2 phsb cmc vdd sg13_lv_pmos w=0.3u l=0.13u
+xgn bn2 phsb cmc vdd sg13_lv_pmos w=0.3u l=0.13u
+xvp1 ap2 phi vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xvp2 ap2 phib vcm vdd sg13_lv_pmos w=0.3u l=0.13u
+xvn1 an2 phi vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xvn2 an2 phib vcm vdd sg13_lv_pmos w=0.3u l=0.13u
+xbp bp2 phib vbp vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn bn2 phib vbp vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends

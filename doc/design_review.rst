@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+The plan was reviewed before design work, and each finding below changed it. The table keeps
+the failing case, its severity, the fix and the test or run that covers it. A part that is not
+built yet is named, and its finding stays open in ``signoff/pending`` until that part lands.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 9.1 kHz falls between bins of a 16384-point record, so a Hann window reads 42 dB on an
+       ideal loop.
+     - blocks sndr
+     - 32000 clocks after 512 settling clocks hold exactly 91 periods; rectangular window.
+     - The FFT measurement and its unit test, with the loop model (not built yet).
+   * - 2
+     - The noise budget left out kT(C_P + C_H) of the residue dumps; at g = 0.5 SNDR fell to
+       71.4 dB at ss_hot.
+     - blocks sndr
+     - g = 1 with Cs, Cf and each SAR array at 15 units of 53 fF per side (cells
+       ``luazero_sampler`` and ``luazero_sar_array``).
+     - The sndr row of the loop model (not built yet).
+   * - 3
+     - Cs, P and H all carry C·Vos onto the summing node, so the offset is (Cs + 2Cq)/Cs·Vos.
+     - blocks offset_in_trim_range
+     - g = 1 gives 3·Vos; input devices of at least 40 um² each.
+     - offset_in_trim_range from the loop model, whose offset comes from a closed-loop run
+       (not built yet).
+   * - 4
+     - A 0.6 V summing-node common mode leaves an NMOS pair's tail in triode at ss_cold.
+     - blocks phase_margin, settling
+     - The summing node, top plates and comparator inputs sit at vcmi from ``luazero_bias``,
+       about 0.3 V, under a PMOS input pair; every switch on those nodes is an NMOS.
+     - The stability and settle benches at ss_cold; the dc bench prints the SAR conversion
+       time at each corner.
+   * - 5
+     - A settle bench loaded only with Cs and Cf reads 69 ns while the real integrator also
+       drives two tracking arrays.
+     - blocks settling
+     - The settle bench carries the phase-I load of the stability bench and makes its 200 mV
+       step by a Cs charge transfer with a code change.
+     - The settle bench (settling row).
+   * - 6
+     - A sign-only search of the trim code ends a whole step away.
+     - costs margin on offset_residual
+     - Each sinc2 average is compared with half the nominal step.
+     - The calibration logic and its bench (not built yet).
+   * - 7
+     - Feedback DAC mismatch is not shaped; SNDR from 64.6 to 72 dB over draws.
+     - costs SNDR at mismatch seeds
+     - Unit-element rotation of Cs is the planned remedy (see case 1 of the second review).
+     - Per-seed SNDR of the loop model (not built yet).
+   * - 8
+     - SAR array mismatch is not shaped once the pair is split.
+     - costs SNDR at mismatch seeds
+     - Rotation P(n+1) = H(n-1), H(n+1) = P(n) in ``luazero_sar_logic``.
+     - The dc bench counts rotation-order errors; per-seed SNDR of the loop model.
+   * - 9
+     - 2,300 MOSFETs at 18 CPU-s per clock put CI near 490 CPU-minutes.
+     - blocks the 30-minute aim
+     - About 1,500 MOSFETs; circuit faults aim at block benches; CPU per clock recorded.
+     - README results (CPU per clock at tt and ss_cold, CI wall time).
+   * - 10
+     - A 128-clock mean keeps NTF terms at both ends; two loops 0.3 % apart in k differ by
+       0.53 mV rms.
+     - costs margin on model_agreement
+     - The model starts from the transistor run's integrator state and held residue.
+     - model_agreement (loop model not built yet).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With kit mismatch on 53 fF units the model gives 67 to 74 dB over seeds while the sndr
+       row judges only the nominal case.
+     - costs SNDR at mismatch seeds
+     - Not built yet: the loop model must hold the worst seed at each corner to 72 dB in a
+       project row, and Cs needs unit-element rotation or larger units with the opamp load
+       and power budgets redone.
+     - Pending row ``sndr_worst_seed``.
+   * - 2
+     - A trim DAC whose series capacitor is never reset returns its charge in phase S, so the
+       trim acts as a shaped quantizer offset while a phase-I step reads 0.3 mV.
+     - blocks offset_residual
+     - ``luazero_trim_dac`` resets both plates of its series capacitor to vcmi in S, like Cs,
+       and lands its charge on the summing node in I.
+     - The trim bench reads each step as the output change over whole clocks; the planted
+       fault ``trim_series_cap_unreset`` shows that a cancelling trim fails it.
+   * - 3
+     - Unboosted track switches at mid-rail barely conduct at ss_cold.
+     - costs in-band error at ss_cold
+     - See the settle bench figure ``track_error_mv``; the transmission gates were sized to
+       track within the phase at ss_cold.
+     - The settle bench measures the voltage sampled on the tracking arrays at each corner.
