@@ -10,6 +10,7 @@ xarr1 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero 
 xarr2 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero zero vrefp vrefn vcmi
 + vdd vdig 0 luazero_sar_array
 xbias ibias vcmi vbcomp vbp vbnc vdd 0 luazero_bias
+xdecap vdd vdig vrefp vrefn vcm 0 luazero_decap
 vzero zero 0 0
 vt6 trim6 0 {vdig}
 vt5 trim5 0 0

@@ -29,4 +29,4 @@ phase = t <= sample[0] - BEFORE_END
 say("settle_ns", measure.settling_time(t[phase], w[phase], start[0], TOLERANCE, final) * 1e9)
 say("step_mv", (final - measure.sample(t, w, start[0])) * 1e3)
 tracked = data["v(xarr1.gp3)"] - data["v(xarr1.gn3)"]
-say("track_error_mv", abs(measure.sample(t, tracked - w, sample[0])) * 1e3)
+say("track_error_mv", abs(measure.sample(t, tracked - w, sample[0] - BEFORE_END)) * 1e3)

@@ -1,5 +1,5 @@
 trim DAC steps on the integrator, every code, input shorted
-.param tclk=312.5n tramp=1u tfirst={6.5*tclk} ngroups=32
+.param tclk=312.5n tramp=1u tfirst={6.5*tclk} ngroups=33
 .param tstop={tfirst + (6*ngroups + 1)*tclk}
 
 * supplies and references
@@ -23,38 +23,25 @@ vcal cal_short 0 {vdig}
 vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk0 clk 50
 
-* code sequence, changed in the middle of S: groups of six clocks hold
-* reset, a settling clock at the group's first code, then four codes
-bn n 0 v='max(0, floor((time - tfirst)/tclk - 0.25))'
-bslot slot 0 v='v(n) - 6*floor(v(n)/6)'
-bgroup group 0 v='floor(v(n)/6)'
-bcode code 0 v='min(127, 4*v(group) + max(0, v(slot) - 2))'
-brst rst0 0 v='(time < tfirst + 0.75*tclk) || (v(slot) < 0.5) ? vdig : 0'
-brstb rstb0 0 v='vdig - v(rst0)'
+* code and reset sequence: groups of six clocks hold reset, a settling clock at the group's
+* first code, then four codes; the first group holds code 64 to give the leak
+.include benches/trim_codes.inc
 rrst rst0 rst 1k
 crst rst 0 50f
 rrstb rstb0 rstb 1k
 crstb rstb 0 50f
-.func bit(k) {floor(v(code)/2**k) - 2*floor(v(code)/2**(k + 1))}
-bt6 t6 0 v='vdig*bit(6)'
 rt6 t6 trim6 1k
 ct6 trim6 0 20f
-bt5 t5 0 v='vdig*bit(5)'
 rt5 t5 trim5 1k
 ct5 trim5 0 20f
-bt4 t4 0 v='vdig*bit(4)'
 rt4 t4 trim4 1k
 ct4 trim4 0 20f
-bt3 t3 0 v='vdig*bit(3)'
 rt3 t3 trim3 1k
 ct3 trim3 0 20f
-bt2 t2 0 v='vdig*bit(2)'
 rt2 t2 trim2 1k
 ct2 trim2 0 20f
-bt1 t1 0 v='vdig*bit(1)'
 rt1 t1 trim1 1k
 ct1 trim1 0 20f
-bt0 t0 0 v='vdig*bit(0)'
 rt0 t0 trim0 1k
 ct0 trim0 0 20f
 
@@ -82,7 +69,8 @@ cwsn sumn 0 30f
 cwop outp 0 40f
 cwon outn 0 40f
 
-* integrator
+* integrator and reference decoupling
+xdecap vdd vdig vrefp vrefn vcm 0 luazero_decap
 xop sumn sump outp outn outp outn cmc vcm phs phsb phi phib rst rstb vbp vbnc vdd 0 luazero_opamp
 xbias ibias vcmi vbcomp vbp vbnc vdd 0 luazero_bias
 

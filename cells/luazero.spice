@@ -32,6 +32,9 @@ xlogic phs phse phi rst_n cop con valid clkc done
 + trk_c trkb_c trke_c cmp_c dmp_c dsw_c bc3 bc2 bc1 bc0
 + y3 y2 y1 y0 code3 code2 code1 code0 s0 s1 s2 vdig vss luazero_sar_logic
 
+* reference decoupling
+xdecap vdd vdig vrefp vrefn vcm vss luazero_decap
+
 * estimated wire loads of the long nets
 cw_sump sump vss 30f
 cw_sumn sumn vss 30f

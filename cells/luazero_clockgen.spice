@@ -14,10 +14,10 @@ x_phs phs sd3 vdig vss sg13g2_inv_4
 x_sd4 sd4 sd3 vdig vss sg13g2_inv_1
 x_phsb phsb sd4 vdig vss sg13g2_inv_4
 
-* hold phase i off until phase s has been low for the gap
-xm_hsp holds se1 vdig vdig sg13_lv_pmos w=0.5u l=0.13u
-xm_hsn holds se1 vss vss sg13_lv_nmos w=0.2u l=6.5u $ slow fall sets the 3 ns non-overlap gap at ff_cold
-xc_hs holds vss cap_cmim w=5.9u l=5.9u
+* hold phase i off for the gap after phase s ends
+xm_hsp holds se1 vdig vdig sg13_lv_pmos w=0.5u l=0.13u $ blocks phase i within a gate delay
+xm_hsn holds se1 vss vss sg13_lv_nmos w=0.2u l=5.5u $ slow fall sets the 3 ns non-overlap gap at ff_cold
+xc_hs holds vss cap_cmim w=5.9u l=5.9u $ 53 fF ramp load
 
 * phase i
 x_ireq ireq clk holds vdig vss sg13g2_nor2_1
@@ -31,9 +31,9 @@ x_phi phi id3 vdig vss sg13g2_inv_4
 x_id4 id4 id3 vdig vss sg13g2_inv_1
 x_phib phib id4 vdig vss sg13g2_inv_4
 
-* hold phase s off until phase i has been low for the gap
-xm_hip holdi ie1 vdig vdig sg13_lv_pmos w=0.5u l=0.13u
-xm_hin holdi ie1 vss vss sg13_lv_nmos w=0.2u l=6.5u $ slow fall sets the 3 ns non-overlap gap at ff_cold
-xc_hi holdi vss cap_cmim w=5.9u l=5.9u
+* hold phase s off for the gap after phase i ends
+xm_hip holdi ie1 vdig vdig sg13_lv_pmos w=0.5u l=0.13u $ blocks phase s within a gate delay
+xm_hin holdi ie1 vss vss sg13_lv_nmos w=0.2u l=5.5u $ slow fall sets the 3 ns non-overlap gap at ff_cold
+xc_hi holdi vss cap_cmim w=5.9u l=5.9u $ 53 fF ramp load
 
 .ends

@@ -1,10 +1,10 @@
 .subckt luazero_comparator inp inn clkc outp outn valid vbcomp vdd vss
 
 * clock
-xm_ckn clkcb clkc vss vss sg13_lv_nmos w=0.74u l=0.13u
-xm_ckp clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm_cdn clkcd clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_cdp clkcd clkcb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_ckn clkcb clkc vss vss sg13_lv_nmos w=0.74u l=0.13u $ fast rise ends evaluation promptly
+xm_ckp clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast fall starts the tail
+xm_cdn clkcd clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u $ small, latch tail starts after the first stage
+xm_cdp clkcd clkcb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, latch tail starts after the first stage
 
 * tail current source and switch
 xm_src tail1 vbcomp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 20x the 4 uA bias diode
@@ -13,8 +13,8 @@ xm_sw tail clkcb tail1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ small drop at ss_col
 * input pair, drains reset low
 xm_ina da inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
 xm_inb db inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
-xm_rda da clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_rdb db clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_rda da clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u $ resets within 0.5 ns, little kickback
+xm_rdb db clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u $ resets within 0.5 ns, little kickback
 
 * latch, held high while da and db are low
 xm_pua oa da vdd vdd sg13_lv_pmos w=2u l=0.13u $ holds the latch up until da nears vdd - vtp

@@ -13,69 +13,20 @@ xmcalnp vcm scalb busn vdd sg13_lv_pmos w=2u l=0.13u
 cpar_busp busp vss 20f
 cpar_busn busn vss 20f
 
-* sampling capacitors cs, 15 units of 53 ff per side
-xcsp3_0 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_1 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_2 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_3 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_4 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_5 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_6 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp3_7 ctp gp3 cap_cmim w=5.9u l=5.9u
-xcsp2_0 ctp gp2 cap_cmim w=5.9u l=5.9u
-xcsp2_1 ctp gp2 cap_cmim w=5.9u l=5.9u
-xcsp2_2 ctp gp2 cap_cmim w=5.9u l=5.9u
-xcsp2_3 ctp gp2 cap_cmim w=5.9u l=5.9u
-xcsp1_0 ctp gp1 cap_cmim w=5.9u l=5.9u
-xcsp1_1 ctp gp1 cap_cmim w=5.9u l=5.9u
-xcsp0_0 ctp gp0 cap_cmim w=5.9u l=5.9u
-xcsn3_0 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_1 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_2 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_3 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_4 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_5 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_6 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn3_7 ctn gn3 cap_cmim w=5.9u l=5.9u
-xcsn2_0 ctn gn2 cap_cmim w=5.9u l=5.9u
-xcsn2_1 ctn gn2 cap_cmim w=5.9u l=5.9u
-xcsn2_2 ctn gn2 cap_cmim w=5.9u l=5.9u
-xcsn2_3 ctn gn2 cap_cmim w=5.9u l=5.9u
-xcsn1_0 ctn gn1 cap_cmim w=5.9u l=5.9u
-xcsn1_1 ctn gn1 cap_cmim w=5.9u l=5.9u
-xcsn0_0 ctn gn0 cap_cmim w=5.9u l=5.9u
+* sampling capacitors cs, 15 units of 53 ff per side in binary groups, each group one
+* capacitor sized to exactly n units
+xcsp3 ctp gp3 cap_cmim w=5.9u l=47.571u
+xcsp2 ctp gp2 cap_cmim w=5.9u l=23.759u
+xcsp1 ctp gp1 cap_cmim w=5.9u l=11.853u
+xcsp0 ctp gp0 cap_cmim w=5.9u l=5.9u
+xcsn3 ctn gn3 cap_cmim w=5.9u l=47.571u
+xcsn2 ctn gn2 cap_cmim w=5.9u l=23.759u
+xcsn1 ctn gn1 cap_cmim w=5.9u l=11.853u
+xcsn0 ctn gn0 cap_cmim w=5.9u l=5.9u
 
 * integrating capacitors cf, 15 units per side for g = 1
-xcfp_0 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_1 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_2 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_3 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_4 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_5 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_6 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_7 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_8 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_9 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_10 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_11 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_12 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_13 sump outp cap_cmim w=5.9u l=5.9u
-xcfp_14 sump outp cap_cmim w=5.9u l=5.9u
-xcfn_0 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_1 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_2 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_3 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_4 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_5 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_6 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_7 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_8 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_9 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_10 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_11 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_12 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_13 sumn outn cap_cmim w=5.9u l=5.9u
-xcfn_14 sumn outn cap_cmim w=5.9u l=5.9u
+xcfp sump outp cap_cmim w=5.9u l=89.242u
+xcfn sumn outn cap_cmim w=5.9u l=89.242u
 
 * estimated wire loads: bottom plate 5 % of the mim, top-plate routing
 cpar_gp3 gp3 vss 21.6f

@@ -1,36 +1,15 @@
 .subckt luazero_sar_array cinp cinn outp outn sump sumn b3 b2 b1 b0 trk trkb trke cmp dmp dsw vrefp vrefn vcmi vdd vdig vss
 
-* unit capacitors, separate instances so that each draws its own mismatch
-xcgp3_0 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_1 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_2 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_3 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_4 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_5 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_6 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp3_7 topp gp3 cap_cmim w=5.9u l=5.9u
-xcgp2_0 topp gp2 cap_cmim w=5.9u l=5.9u
-xcgp2_1 topp gp2 cap_cmim w=5.9u l=5.9u
-xcgp2_2 topp gp2 cap_cmim w=5.9u l=5.9u
-xcgp2_3 topp gp2 cap_cmim w=5.9u l=5.9u
-xcgp1_0 topp gp1 cap_cmim w=5.9u l=5.9u
-xcgp1_1 topp gp1 cap_cmim w=5.9u l=5.9u
-xcgp0_0 topp gp0 cap_cmim w=5.9u l=5.9u
-xcgn3_0 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_1 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_2 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_3 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_4 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_5 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_6 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn3_7 topn gn3 cap_cmim w=5.9u l=5.9u
-xcgn2_0 topn gn2 cap_cmim w=5.9u l=5.9u
-xcgn2_1 topn gn2 cap_cmim w=5.9u l=5.9u
-xcgn2_2 topn gn2 cap_cmim w=5.9u l=5.9u
-xcgn2_3 topn gn2 cap_cmim w=5.9u l=5.9u
-xcgn1_0 topn gn1 cap_cmim w=5.9u l=5.9u
-xcgn1_1 topn gn1 cap_cmim w=5.9u l=5.9u
-xcgn0_0 topn gn0 cap_cmim w=5.9u l=5.9u
+* binary groups of 53 fF units; each group is one capacitor whose length makes it exactly n
+* units with the perimeter term, and whose mismatch scales with its area as n units would
+xcgp3 topp gp3 cap_cmim w=5.9u l=47.571u
+xcgp2 topp gp2 cap_cmim w=5.9u l=23.759u
+xcgp1 topp gp1 cap_cmim w=5.9u l=11.853u
+xcgp0 topp gp0 cap_cmim w=5.9u l=5.9u
+xcgn3 topn gn3 cap_cmim w=5.9u l=47.571u
+xcgn2 topn gn2 cap_cmim w=5.9u l=23.759u
+xcgn1 topn gn1 cap_cmim w=5.9u l=11.853u
+xcgn0 topn gn0 cap_cmim w=5.9u l=5.9u
 
 * estimated wire loads: bottom plate 5 % of the mim, top-plate routing
 cpar_gp3 gp3 vss 21.6f
@@ -45,8 +24,12 @@ cpar_topp topp vss 30f
 cpar_topn topn vss 30f
 
 * bottom-plate drive: track, vrefp, vrefn
-xap3 ap3 b3 trkb vdig vss sg13g2_nand2_1
-xan3 an3 b3 trk vdig vss sg13g2_nor2_1
+* The reference switches are released from the early edge of tracking until its late edge,
+* so they never conduct together with the track switches.
+xrel rel trk trke vdig vss sg13g2_nor2_1
+xrelb relb rel vdig vss sg13g2_inv_1
+xap3 ap3 b3 rel vdig vss sg13g2_nand2_1
+xan3 an3 b3 relb vdig vss sg13g2_nor2_1
 xapb3 apb3 ap3 vdig vss sg13g2_inv_1
 xanb3 anb3 an3 vdig vss sg13g2_inv_1
 xmtpn3 outp trk gp3 vss sg13_lv_nmos w=3u l=0.13u  $ track tg: mid-rail at ss_cold still tracks within 150 ns
@@ -58,8 +41,8 @@ xmrpn3 vrefn an3 gp3 vss sg13_lv_nmos w=3u l=0.13u
 xmrnp3 vrefp anb3 gn3 vdd sg13_lv_pmos w=8u l=0.13u
 xmrnn3 vrefn apb3 gn3 vss sg13_lv_nmos w=3u l=0.13u
 
-xap2 ap2 b2 trkb vdig vss sg13g2_nand2_1
-xan2 an2 b2 trk vdig vss sg13g2_nor2_1
+xap2 ap2 b2 rel vdig vss sg13g2_nand2_1
+xan2 an2 b2 relb vdig vss sg13g2_nor2_1
 xapb2 apb2 ap2 vdig vss sg13g2_inv_1
 xanb2 anb2 an2 vdig vss sg13g2_inv_1
 xmtpn2 outp trk gp2 vss sg13_lv_nmos w=1.5u l=0.13u
@@ -71,8 +54,8 @@ xmrpn2 vrefn an2 gp2 vss sg13_lv_nmos w=1.5u l=0.13u
 xmrnp2 vrefp anb2 gn2 vdd sg13_lv_pmos w=4u l=0.13u
 xmrnn2 vrefn apb2 gn2 vss sg13_lv_nmos w=1.5u l=0.13u
 
-xap1 ap1 b1 trkb vdig vss sg13g2_nand2_1
-xan1 an1 b1 trk vdig vss sg13g2_nor2_1
+xap1 ap1 b1 rel vdig vss sg13g2_nand2_1
+xan1 an1 b1 relb vdig vss sg13g2_nor2_1
 xapb1 apb1 ap1 vdig vss sg13g2_inv_1
 xanb1 anb1 an1 vdig vss sg13g2_inv_1
 xmtpn1 outp trk gp1 vss sg13_lv_nmos w=0.75u l=0.13u
@@ -84,8 +67,8 @@ xmrpn1 vrefn an1 gp1 vss sg13_lv_nmos w=0.75u l=0.13u
 xmrnp1 vrefp anb1 gn1 vdd sg13_lv_pmos w=2u l=0.13u
 xmrnn1 vrefn apb1 gn1 vss sg13_lv_nmos w=0.75u l=0.13u
 
-xap0 ap0 b0 trkb vdig vss sg13g2_nand2_1
-xan0 an0 b0 trk vdig vss sg13g2_nor2_1
+xap0 ap0 b0 rel vdig vss sg13g2_nand2_1
+xan0 an0 b0 relb vdig vss sg13g2_nor2_1
 xapb0 apb0 ap0 vdig vss sg13g2_inv_1
 xanb0 anb0 an0 vdig vss sg13g2_inv_1
 xmtpn0 outp trk gp0 vss sg13_lv_nmos w=0.4u l=0.13u

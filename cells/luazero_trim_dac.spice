@@ -1,260 +1,20 @@
 .subckt luazero_trim_dac trim6 trim5 trim4 trim3 trim2 trim1 trim0 sump sumn vrefp vrefn vcmi phse phi phib vdd vdig vss
 
-* binary array, 127 units of 3.6 ff per side
-xcp0_0 tp bp0 cap_cmim w=1.5u l=1.5u  $ smallest practical mim unit; the series capacitor sets the step
-xcp1_0 tp bp1 cap_cmim w=1.5u l=1.5u
-xcp1_1 tp bp1 cap_cmim w=1.5u l=1.5u
-xcp2_0 tp bp2 cap_cmim w=1.5u l=1.5u
-xcp2_1 tp bp2 cap_cmim w=1.5u l=1.5u
-xcp2_2 tp bp2 cap_cmim w=1.5u l=1.5u
-xcp2_3 tp bp2 cap_cmim w=1.5u l=1.5u
-xcp3_0 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_1 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_2 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_3 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_4 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_5 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_6 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp3_7 tp bp3 cap_cmim w=1.5u l=1.5u
-xcp4_0 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_1 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_2 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_3 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_4 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_5 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_6 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_7 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_8 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_9 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_10 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_11 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_12 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_13 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_14 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp4_15 tp bp4 cap_cmim w=1.5u l=1.5u
-xcp5_0 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_1 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_2 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_3 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_4 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_5 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_6 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_7 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_8 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_9 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_10 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_11 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_12 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_13 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_14 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_15 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_16 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_17 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_18 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_19 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_20 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_21 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_22 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_23 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_24 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_25 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_26 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_27 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_28 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_29 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_30 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp5_31 tp bp5 cap_cmim w=1.5u l=1.5u
-xcp6_0 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_1 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_2 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_3 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_4 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_5 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_6 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_7 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_8 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_9 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_10 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_11 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_12 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_13 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_14 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_15 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_16 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_17 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_18 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_19 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_20 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_21 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_22 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_23 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_24 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_25 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_26 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_27 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_28 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_29 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_30 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_31 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_32 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_33 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_34 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_35 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_36 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_37 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_38 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_39 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_40 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_41 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_42 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_43 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_44 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_45 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_46 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_47 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_48 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_49 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_50 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_51 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_52 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_53 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_54 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_55 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_56 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_57 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_58 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_59 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_60 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_61 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_62 tp bp6 cap_cmim w=1.5u l=1.5u
-xcp6_63 tp bp6 cap_cmim w=1.5u l=1.5u
-xcn0_0 tn bn0 cap_cmim w=1.5u l=1.5u
-xcn1_0 tn bn1 cap_cmim w=1.5u l=1.5u
-xcn1_1 tn bn1 cap_cmim w=1.5u l=1.5u
-xcn2_0 tn bn2 cap_cmim w=1.5u l=1.5u
-xcn2_1 tn bn2 cap_cmim w=1.5u l=1.5u
-xcn2_2 tn bn2 cap_cmim w=1.5u l=1.5u
-xcn2_3 tn bn2 cap_cmim w=1.5u l=1.5u
-xcn3_0 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_1 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_2 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_3 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_4 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_5 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_6 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn3_7 tn bn3 cap_cmim w=1.5u l=1.5u
-xcn4_0 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_1 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_2 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_3 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_4 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_5 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_6 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_7 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_8 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_9 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_10 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_11 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_12 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_13 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_14 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn4_15 tn bn4 cap_cmim w=1.5u l=1.5u
-xcn5_0 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_1 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_2 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_3 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_4 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_5 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_6 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_7 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_8 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_9 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_10 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_11 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_12 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_13 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_14 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_15 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_16 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_17 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_18 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_19 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_20 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_21 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_22 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_23 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_24 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_25 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_26 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_27 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_28 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_29 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_30 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn5_31 tn bn5 cap_cmim w=1.5u l=1.5u
-xcn6_0 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_1 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_2 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_3 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_4 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_5 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_6 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_7 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_8 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_9 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_10 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_11 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_12 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_13 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_14 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_15 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_16 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_17 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_18 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_19 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_20 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_21 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_22 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_23 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_24 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_25 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_26 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_27 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_28 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_29 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_30 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_31 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_32 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_33 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_34 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_35 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_36 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_37 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_38 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_39 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_40 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_41 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_42 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_43 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_44 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_45 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_46 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_47 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_48 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_49 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_50 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_51 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_52 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_53 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_54 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_55 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_56 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_57 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_58 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_59 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_60 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_61 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_62 tn bn6 cap_cmim w=1.5u l=1.5u
-xcn6_63 tn bn6 cap_cmim w=1.5u l=1.5u
+* binary array per side: bit b is one capacitor of exactly 2**b units of 3.6 ff
+xcp0 tp bp0 cap_cmim w=1.5u l=1.5u  $ smallest practical mim unit; the series capacitor sets the step
+xcp1 tp bp1 cap_cmim w=1.5u l=3.052u
+xcp2 tp bp2 cap_cmim w=1.5u l=6.155u
+xcp3 tp bp3 cap_cmim w=1.5u l=12.361u
+xcp4 tp bp4 cap_cmim w=1.5u l=24.773u
+xcp5 tp bp5 cap_cmim w=1.5u l=49.597u
+xcp6 tp bp6 cap_cmim w=1.5u l=99.245u
+xcn0 tn bn0 cap_cmim w=1.5u l=1.5u
+xcn1 tn bn1 cap_cmim w=1.5u l=3.052u
+xcn2 tn bn2 cap_cmim w=1.5u l=6.155u
+xcn3 tn bn3 cap_cmim w=1.5u l=12.361u
+xcn4 tn bn4 cap_cmim w=1.5u l=24.773u
+xcn5 tn bn5 cap_cmim w=1.5u l=49.597u
+xcn6 tn bn6 cap_cmim w=1.5u l=99.245u
 
 * series capacitors, reset like cs so the charge lands once per clock
 xserp up tp cap_cmim w=4u l=4u  $ 25 ff against 0.48 pf: 0.3 mv input-referred step

@@ -103,11 +103,13 @@ Cases of the second review
      - blocks offset_residual
      - ``luazero_trim_dac`` resets both plates of its series capacitor to vcmi in S, like Cs,
        and lands its charge on the summing node in I.
-     - The trim bench reads each step as the output change over whole clocks; the planted
-       fault ``trim_series_cap_unreset`` shows that a cancelling trim fails it.
+     - The trim bench reads each step as the output change over whole clocks, so a charge
+       returned in S cancels the step. Its runs stop early with 'timestep too small', so the
+       planted fault for this case is not in yet (pending ``fault_trim_series_cap_unreset``).
    * - 3
      - Unboosted track switches at mid-rail barely conduct at ss_cold.
      - costs in-band error at ss_cold
-     - See the settle bench figure ``track_error_mv``; the transmission gates were sized to
-       track within the phase at ss_cold.
-     - The settle bench measures the voltage sampled on the tracking arrays at each corner.
+     - Not needed as far as simulated: the transmission gates (3 um NMOS, 6 um PMOS on the
+       8-unit group) track to within 45 uV at ss_cold with the outputs near mid-rail, 1 ns
+       before the arrays sample (settle bench, schematic, ``track_error_mv``).
+     - The settle bench measures the voltage on the tracking arrays at each corner.

@@ -423,9 +423,16 @@ def phase_margin(freq, loop_gain):
     fraction = -log_magnitude[i] / (log_magnitude[i + 1] - log_magnitude[i])
     crossover = 10 ** (log_freq[i] + fraction * (log_freq[i + 1] - log_freq[i]))
 
+    # A negative-feedback loop starts near 0 degrees. The unwrapped phase is moved by whole turns
+    # so that it starts in (-270, 90]; a loop that starts near 180 degrees (positive feedback at
+    # low frequency) then starts near -180 and reads a negative margin.
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     phase_at_crossover = phase[i] + fraction * (phase[i + 1] - phase[i])
-    return 180 + phase_at_crossover, crossover
+    # a margin is an angle in (-180, 180]; a phase that leads past 0 at crossover (a pole in
+    # the right half plane) comes out negative
+    margin = 180 - (180 - (180 + phase_at_crossover)) % 360
+    return margin, crossover
 
 
 def middlebrook(voltage_ratio, current_ratio):
@@ -502,39 +509,42 @@ def settling_time(t, v, t_start, tolerance=1e-3, final=None):
 
 # supply and trim
 
-def trim_offsets(changes, previous, codes, after_reset, code_count=128):
-    """Per-clock integrator change of every trim code, free of the integrator's leak.
+def integrator_leak(changes, previous):
+    """Slope of the per-clock change against the level before the clock, at one held code.
 
-    Each clock k gives changes[k] = T(codes[k]) + leak * previous[k] + J * after_reset[k],
-    where previous[k] is the integrator output before the clock, leak comes from the
-    opamp's finite gain and J is the charge of a reset release. All unknowns are
-    solved together by least squares; every code needs a clock, and the leak and J
-    need clocks that repeat a code at another level. Returns (T by code, leak, J).
+    With a fixed input and code, changes[k] = T + leak * previous[k]; the leak comes from
+    the opamp's finite gain. Least squares over at least three clocks.
+    """
+    changes = _vector(changes, "changes", min_length=3)
+    previous = _vector(previous, "previous", min_length=3)
+    if changes.size != previous.size:
+        raise MeasureError("changes and previous differ in length")
+    spread = previous.max() - previous.min()
+    if spread <= 1e-6 * max(1.0, np.abs(previous).max()):
+        raise MeasureError("the levels do not spread, so the leak cannot be told from the code")
+    slope, _ = np.polyfit(previous, changes, 1)
+    return float(slope)
+
+
+def trim_offsets(changes, previous, codes, leak, code_count=128):
+    """Per-clock integrator change of every trim code with the leak taken out, indexed by code.
+
+    Each code must appear exactly once: changes[k] - leak * previous[k] is its offset.
     """
     changes = _vector(changes, "changes")
     previous = _vector(previous, "previous")
+    leak = _scalar(leak, "leak")
     codes = np.asarray(codes)
-    after_reset = np.asarray(after_reset)
-    if codes.dtype.kind not in "iu" or after_reset.dtype.kind != "b":
-        raise MeasureError("codes must be integers and after_reset booleans")
-    if not changes.size == previous.size == codes.size == after_reset.size:
-        raise MeasureError("changes, previous, codes and after_reset differ in length")
+    if codes.dtype.kind not in "iu":
+        raise MeasureError("codes must be integers")
+    if not changes.size == previous.size == codes.size:
+        raise MeasureError("changes, previous and codes differ in length")
     code_count = _integer(code_count, "code_count", minimum=2)
-    if codes.min() < 0 or codes.max() >= code_count:
-        raise MeasureError(f"a code lies outside 0 to {code_count - 1}")
-    missing = sorted(set(range(code_count)) - set(codes.tolist()))
-    if missing:
-        raise MeasureError(f"codes {missing[:5]} have no clock")
-
-    rows = changes.size
-    design = np.zeros((rows, code_count + 2))
-    design[np.arange(rows), codes] = 1
-    design[:, code_count] = previous
-    design[:, code_count + 1] = after_reset
-    if np.linalg.matrix_rank(design) < code_count + 2:
-        raise MeasureError("the clocks do not determine the leak and the reset charge")
-    solution, *_ = np.linalg.lstsq(design, changes, rcond=None)
-    return solution[:code_count], float(solution[code_count]), float(solution[code_count + 1])
+    if sorted(codes.tolist()) != list(range(code_count)):
+        raise MeasureError(f"every code from 0 to {code_count - 1} must have exactly one clock")
+    offsets = np.empty(code_count)
+    offsets[codes] = changes - leak * previous
+    return offsets
 
 
 def trim_steps(offsets):

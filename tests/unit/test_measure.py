@@ -23,6 +23,7 @@ from luazero.measure import (
     sinc3,
     startup_clocks,
     tracking_error_pct_fs,
+    integrator_leak,
     trim_offsets,
     trim_steps,
 )
@@ -583,62 +584,69 @@ def test_gain_db_known_values():
         gain_db(np.array([1.0, 2.0]))
 
 
-# trim_offsets
+# integrator_leak and trim_offsets
 
-def _trim_run(true, leak, jump, codes_per_group=4):
-    """Simulate the trim bench: per group a reset, a settling clock, then one clock per code."""
-    changes, previous, codes, after_reset = [], [], [], []
-    for first in range(0, true.size, codes_per_group):
-        level = 0.0
-        sequence = [first] + list(range(first, first + codes_per_group))
-        for index, code in enumerate(sequence):
-            change = true[code] + leak * level + jump * (index == 0)
-            changes.append(change)
-            previous.append(level)
-            codes.append(code)
-            after_reset.append(index == 0)
-            level += change
-    return np.array(changes), np.array(previous), np.array(codes), np.array(after_reset)
+def test_integrator_leak_from_a_held_code():
+    leak, offset = -7e-4, -0.063
+    previous = np.array([0.0])
+    changes = []
+    for _ in range(4):
+        changes.append(offset + leak * previous[-1])
+        previous = np.append(previous, previous[-1] + changes[-1])
+    assert integrator_leak(np.array(changes), previous[:-1]) == pytest.approx(leak, rel=1e-9)
+    assert integrator_leak(np.array(changes)[::-1], previous[:-1][::-1]) == pytest.approx(leak, rel=1e-9)
 
 
-def test_trim_offsets_removes_the_leak_and_the_reset_charge():
-    true = -0.063 + 0.3e-3 * np.arange(128) + 1e-5 * np.sin(np.arange(128))
-    changes, previous, codes, after_reset = _trim_run(true, -7e-4, -0.037)
-    found, leak, jump = trim_offsets(changes, previous, codes, after_reset)
-    assert np.allclose(found, true, atol=1e-9)
-    assert leak == pytest.approx(-7e-4, rel=1e-6)
-    assert jump == pytest.approx(-0.037, rel=1e-6)
-    # the plain differences would be off by the leak at the group boundaries
-    plain = np.diff([changes[k] for k in range(changes.size) if not after_reset[k]])
-    assert np.abs(plain - np.diff(true)).max() > 1e-4
+def test_integrator_leak_sign():
+    previous = np.array([0.0, 0.1, 0.2])
+    assert integrator_leak(0.01 + 2e-3 * previous, previous) > 0
+    assert integrator_leak(0.01 - 2e-3 * previous, previous) < 0
 
 
-def test_trim_offsets_sign_of_the_leak():
-    true = 0.3e-3 * np.arange(8)
-    for leak in (-1e-3, 1e-3):
-        changes, previous, codes, after_reset = _trim_run(true, leak, 0.01)
-        assert trim_offsets(changes, previous, codes, after_reset, code_count=8)[1] == pytest.approx(leak)
-
-
-def test_trim_offsets_needs_every_code():
-    changes, previous, codes, after_reset = _trim_run(0.3e-3 * np.arange(8), 0, 0)
-    keep = codes != 5
+def test_integrator_leak_rejects_flat_or_short_input():
     with pytest.raises(MeasureError):
-        trim_offsets(changes[keep], previous[keep], codes[keep], after_reset[keep], code_count=8)
+        integrator_leak(np.array([1.0, 1.0, 1.0]), np.array([0.2, 0.2, 0.2]))
+    with pytest.raises(MeasureError):
+        integrator_leak(np.array([1.0, 2.0]), np.array([0.0, 0.1]))
+    with pytest.raises(MeasureError):
+        integrator_leak(np.array([1.0, 2.0, 3.0]), np.array([0.0, 0.1]))
 
 
-def test_trim_offsets_rejects_undetermined_or_garbled_runs():
-    true = 0.3e-3 * np.arange(8)
-    changes, previous, codes, after_reset = _trim_run(true, 0, 0)
+def test_trim_offsets_takes_out_the_leak_in_any_order():
+    true = 0.3e-3 * np.arange(8) - 1e-3
+    previous = np.linspace(-0.3, 0.05, 8)
+    codes = np.array([3, 0, 7, 1, 6, 2, 5, 4])
+    changes = true[codes] + 1e-3 * previous
+    found = trim_offsets(changes, previous, codes, 1e-3, code_count=8)
+    assert np.allclose(found, true, atol=1e-12)
+    wrong = trim_offsets(changes, previous, codes, -1e-3, code_count=8)
+    assert not np.allclose(wrong, true, atol=1e-5)
+
+
+def test_trim_offsets_needs_each_code_once():
+    previous = np.zeros(8)
     with pytest.raises(MeasureError):
-        # without the settling clocks the leak cannot be told from the codes
-        keep = ~after_reset
-        trim_offsets(changes[keep], previous[keep], codes[keep], after_reset[keep], code_count=8)
+        trim_offsets(np.zeros(7), previous[:7], np.arange(7), 0.0, code_count=8)
     with pytest.raises(MeasureError):
-        trim_offsets(changes[:-1], previous, codes, after_reset, code_count=8)
+        trim_offsets(np.zeros(8), previous, np.array([0, 1, 2, 3, 4, 5, 6, 6]), 0.0, code_count=8)
     with pytest.raises(MeasureError):
-        trim_offsets(changes, previous, codes.astype(float), after_reset, code_count=8)
+        trim_offsets(np.zeros(8), previous, np.arange(8.0), 0.0, code_count=8)
     with pytest.raises(MeasureError):
-        bad = changes.copy()
-        bad[3] = np.nan
-        trim_offsets(bad, previous, codes, after_reset, code_count=8)
+        trim_offsets(np.zeros(8), previous[:7], np.arange(8), 0.0, code_count=8)
+
+
+def test_phase_margin_of_a_loop_with_positive_feedback_at_low_frequency_is_negative():
+    freq = np.logspace(3, 9, 601)
+    one_pole = 1000 / (1 + 1j * freq / 1e4)
+    margin, _ = phase_margin(freq, -one_pole)
+    assert margin == pytest.approx(-90, abs=1)
+    margin, _ = phase_margin(freq, one_pole * np.exp(0.5j * np.pi / 180))
+    assert margin == pytest.approx(90.5, abs=1)
+
+
+def test_phase_margin_of_a_leading_phase_at_crossover_is_negative():
+    freq = np.logspace(3, 9, 601)
+    # a pole in the right half plane makes the phase lead while the gain falls
+    unstable = 1000 / (1 - 1j * freq / 1e4)
+    margin, _ = phase_margin(freq, unstable)
+    assert margin == pytest.approx(-90, abs=1)
