@@ -15,6 +15,8 @@ x_sd4 sd4 sd3 vdig vss sg13g2_inv_1
 x_phsb phsb sd4 vdig vss sg13g2_inv_4
 
 * hold phase i off for the gap after phase s ends
+* The ramps start from the early phases to keep the delay gates out of the loop. With
+* them inside, the operating point did not converge at ss_cold.
 xm_hsp holds se1 vdig vdig sg13_lv_pmos w=0.5u l=0.13u $ blocks phase i within a gate delay
 xm_hsn holds se1 vss vss sg13_lv_nmos w=0.2u l=5.5u $ slow fall sets the 3 ns non-overlap gap at ff_cold
 xc_hs holds vss cap_cmim w=5.9u l=5.9u $ 53 fF ramp load

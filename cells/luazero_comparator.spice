@@ -11,18 +11,18 @@ xm_src tail1 vbcomp vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 20x the 4 uA bias di
 xm_sw tail clkcb tail1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ small drop at ss_cold headroom
 
 * input pair, drains reset low
-xm_ina da inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
-xm_inb db inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 um2, 1.6 mV offset sigma
+xm_ina da inp tail vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ 6 um2, 1.3 mV offset sigma
+xm_inb db inn tail vdd sg13_lv_pmos w=12u l=0.5u ng=4 $ 6 um2, 1.3 mV offset sigma
 xm_rda da clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u $ resets within 0.5 ns, little kickback
 xm_rdb db clkcb vss vss sg13_lv_nmos w=0.5u l=0.13u $ resets within 0.5 ns, little kickback
 
 * latch, held high while da and db are low
-xm_pua oa da vdd vdd sg13_lv_pmos w=2u l=0.13u $ holds the latch up until da nears vdd - vtp
-xm_pub ob db vdd vdd sg13_lv_pmos w=2u l=0.13u $ holds the latch up until db nears vdd - vtp
-xm_lpa oa ob vdd vdd sg13_lv_pmos w=1u l=0.2u $ offset divided by first stage gain
-xm_lpb ob oa vdd vdd sg13_lv_pmos w=1u l=0.2u $ offset divided by first stage gain
-xm_lna oa ob tail2 vss sg13_lv_nmos w=2u l=0.2u $ offset divided by first stage gain
-xm_lnb ob oa tail2 vss sg13_lv_nmos w=2u l=0.2u $ offset divided by first stage gain
+xm_pua oa da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ outweighs the latch until da nears vdd - vtp
+xm_pub ob db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ outweighs the latch until db nears vdd - vtp
+xm_lpa oa ob vdd vdd sg13_lv_pmos w=1u l=0.2u $ only restores the high side, offset negligible
+xm_lpb ob oa vdd vdd sg13_lv_pmos w=1u l=0.2u $ only restores the high side, offset negligible
+xm_lna oa ob tail2 vss sg13_lv_nmos w=3u l=0.4u $ long l keeps its offset at 0.33 of the input
+xm_lnb ob oa tail2 vss sg13_lv_nmos w=3u l=0.4u $ long l keeps its offset at 0.33 of the input
 xm_t2 tail2 clkcd vss vss sg13_lv_nmos w=1u l=0.13u $ weaker than the hold devices
 
 * output

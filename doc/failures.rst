@@ -66,18 +66,24 @@ and is a finding against ``luazero_clockgen``.
 Transient runs stop with 'timestep too small' (open)
 ----------------------------------------------------
 
-The whole-circuit transients (dc, sine) stop at the first clock edges after reset, and the trim
-bench stops after 3 to 40 us, with 'timestep too small' at vdd or vrefp. At the failing step the
-internal nodes of stacked PMOS pairs in standard cells read -1.7 V and +1.8 V, so Newton
-diverges rather than the circuit doing anything physical. What was tried, on the same failing
-deck: ``method=trap``; ``gmin``, ``rshunt``, ``abstol``, ``vntol``, ``trtol``, ``pivtol``,
-``pivrel`` and ``reltol=1e-4``; the KLU solver; a 10 ns and a 2 ns largest step; ideal
-phases in place of the clock generator; either version of the SAR logic; removing the
-bootstraps, the trim DAC or the decoupling. Each change moved the failure in time, none removed
-it. A start from the operating point at full supply failed at its first time point. Every
-cap_cmim binary group is now a single capacitor sized to its unit count, which cut the
-capacitor count from about 420 to 50 and let runs go further, and ``chgtol=1e-12`` is set for
-every bench, which roughly halved their CPU time with the trim steps 3 % off the default. On-chip
-supply and reference decoupling (``luazero_decap``) was added at the same time, because a real
-die needs it. The cause is not found, so the dc, sine and trim rows stand in
-``signoff/pending``.
+The whole-circuit transients (dc, sine) stop at the first clock edges after reset, and the
+trim bench after 2 to 40 us, with 'timestep too small' at vdd or vrefp. In the accepted time
+points before one such stop, the middle node of the series PMOS pair in standard-cell NOR gates
+(the sampler's reference-switch gates) had drifted to -1.3 V and then -1.7 V. That node floats
+while both devices are off, and nothing in the kit's PSP transistors, loaded through OSDI, holds
+it, so its voltage wanders numerically. A shunt of 1 nS from every node (``rshunt=1e9``) kept
+those nodes inside the rails but did not stop the failures: the dc deck then stopped about 9 ns
+after the first clock edge with every node inside the rails, and a trim run still stopped at
+2.5 us, so the option is not used.
+
+Also tried on the same failing decks, none of which removed the stop: ``method=trap``; ``gmin``,
+``abstol``, ``vntol``, ``trtol``, ``pivtol``, ``pivrel``, ``rshunt`` from 1e7 to 1e11 and
+``reltol=1e-4``; the KLU solver; a 10 ns and a 2 ns largest step; ideal phases in place of the
+clock generator; either version of the SAR logic; a 1 mOhm supply source; removing the
+bootstraps, the trim DAC or the decoupling. Each change moved the stop in time. A start from the
+operating point at full supply stopped at its first time point. ``chgtol=1e-12`` is kept because
+it roughly halved the CPU time (the trim steps moved by 3 % against the default). Every cap_cmim
+binary group is now a single capacitor sized to its unit count, which cut the capacitor count
+from about 420 to 50. On-chip supply and reference decoupling (``luazero_decap``) was added at
+the same time, because a real die needs it. The cause is not found, so the dc, sine and trim
+rows stand in ``signoff/pending``.
