@@ -44,8 +44,11 @@ as recorded in `spec/values.csv` by that run. Rows that are not listed were not 
 | dc_accuracy, startup, sine_tracking, power, trim steps | not measured | not measured | not measured | not measured | |
 
 All figures are from the schematic (no block is drawn yet), from the project's
-`signoff run signoff/luazero.toml` of this revision (stability and settle benches); the tracking
-error is the settle bench's figure re-read 1 ns before the sampling edge. The whole circuit has about 1,420 MOSFETs, 1,140 of
+`signoff run signoff/luazero.toml` in `.ci/run` on a clean clone of this revision (stability and
+settle benches). The tracking error is the voltage on the tracking arrays against the integrator
+output 1 ns before the arrays sample. That whole CI run took 457 s of wall time on an 8-core
+machine; the dc, sine and trim runs in it stop early, so a run in which they complete will take
+longer. The whole circuit has about 1,420 MOSFETs, 1,140 of
 them in standard cells. Its CPU time per modulator clock is not recorded yet, because no
 whole-circuit run has reached steady conversion.
 
