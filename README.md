@@ -24,10 +24,11 @@ devices, cap_cmim and sg13g2_stdcell cells.
 
 ## Status
 
-The blocks, the top level `cells/luazero.spice` and the five benches exist. The block benches
-run at every corner. The whole-circuit benches (dc, sine) do not yet get past the first S phase
-after reset: ngspice stops with 'timestep too small' (see `doc/failures.rst`). Their rows, the
-loop model, the calibration logic and the drawn opamp stand in `signoff/pending`.
+The blocks, the top level `cells/luazero.spice` and the five benches exist. The stability and
+settle benches run at every corner. The whole-circuit benches (dc, sine) do not yet get past
+the first S phase after reset, and the trim bench stops after 2 to 40 us at most corners:
+ngspice stops with 'timestep too small' (see `doc/failures.rst`). Their rows, the loop model,
+the calibration logic and the drawn opamp stand in `signoff/pending`.
 
 ## Results
 
