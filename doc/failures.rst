@@ -87,3 +87,13 @@ binary group is now a single capacitor sized to its unit count, which cut the ca
 from about 420 to 50. On-chip supply and reference decoupling (``luazero_decap``) was added at
 the same time, because a real die needs it. The cause is not found, so the dc, sine and trim
 rows stand in ``signoff/pending``.
+
+CPU time per clock far above the plan (open)
+--------------------------------------------
+
+A transient of the clock generator, SAR logic and comparator alone took about 86 CPU-s a clock
+at every corner (gear, reltol=1e-4), where the plan allows 5 CPU-s a clock for the whole
+circuit. Each PSP device evaluation costs about 6.5 us, and a clock needs about 2,400 time
+points, 1,570 of them in the four decisions. Fewer devices in the logic and looser tolerances
+are the levers; neither has been tried on the whole circuit, which does not run yet. It stands
+in ``signoff/pending`` as ``cpu_per_clock``.
