@@ -9,9 +9,9 @@ the change is the input-referred offset.
 import numpy as np
 
 from common import measure, run_folder, say, vdig
+from make_trim_codes import CODES_PER_GROUP, GROUPS
 
-CODES = 128
-CODES_PER_GROUP = 4
+CODES = GROUPS * CODES_PER_GROUP
 END_OF_PHASE = 3e-9
 
 supply = vdig()

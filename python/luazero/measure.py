@@ -423,14 +423,10 @@ def phase_margin(freq, loop_gain):
     fraction = -log_magnitude[i] / (log_magnitude[i + 1] - log_magnitude[i])
     crossover = 10 ** (log_freq[i] + fraction * (log_freq[i + 1] - log_freq[i]))
 
-    # A negative-feedback loop starts near 0 degrees. The unwrapped phase is moved by whole turns
-    # so that it starts in (-270, 90]; a loop that starts near 180 degrees (positive feedback at
-    # low frequency) then starts near -180 and reads a negative margin.
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     phase_at_crossover = phase[i] + fraction * (phase[i + 1] - phase[i])
-    # a margin is an angle in (-180, 180]; a phase that leads past 0 at crossover (a pole in
-    # the right half plane) comes out negative
+    # A margin is an angle in (-180, 180]. A loop with positive feedback at low frequency, or
+    # a phase that leads past 0 at crossover (a pole in the right half plane), reads negative.
     margin = 180 - (180 - (180 + phase_at_crossover)) % 360
     return margin, crossover
 

@@ -51,8 +51,8 @@ output 1 ns before the arrays sample. That whole CI run took 457 s of wall time 
 machine; the dc, sine and trim runs in it stop early, so a run in which they complete will take
 longer. The whole circuit has about 1,420 MOSFETs, 1,140 of
 them in standard cells. Its CPU time per modulator clock is not recorded yet, because no
-whole-circuit run has reached steady conversion. A block transient of the clock generator, SAR
-logic and comparator alone, with a stand-in for the arrays, took 855 CPU-s for 10 clocks at tt
+whole-circuit run has reached steady conversion. A scratch block transient (schematic, not kept
+in the repository) of the clock generator, SAR logic and comparator alone, with a stand-in for the arrays, took 855 CPU-s for 10 clocks at tt
 (gear, reltol=1e-4; about 6.5 us per device evaluation and 2,400 time points a clock), far
 above the 5 CPU-s per clock planned for the whole circuit.
 
