@@ -42,11 +42,12 @@ as recorded in `spec/values.csv` by that run. Rows that are not listed were not 
 | cm_phase_margin (deg) | 108.1 | 96.1 | 91.6 | 110.7 | at least 60 |
 | settling to 0.1 % of 200 mV (ns) | 24.6 | 40.7 | 60.0 | 14.9 | at most 120 |
 | tracking error on the arrays (mV) | 0.0001 | 0.003 | 0.045 | 0.001 | |
-| dc_accuracy, startup, sine_tracking, power, trim steps | not measured | not measured | not measured | not measured | |
+| trim step, smallest to largest (mV) | stopped | stopped | stopped | 0.292 to 0.299 | 0.2 to 0.5 |
+| dc_accuracy, startup, sine_tracking, power | not measured | not measured | not measured | not measured | |
 
 All figures are from the schematic (no block is drawn yet), from the project's
 `signoff run signoff/luazero.toml` in `.ci/run` on a clean clone of this revision (stability and
-settle benches). The tracking error is the voltage on the tracking arrays against the integrator
+settle benches, and the one trim run that completed). The tracking error is the voltage on the tracking arrays against the integrator
 output 1 ns before the arrays sample. That whole CI run took 457 s of wall time on an 8-core
 machine; the dc, sine and trim runs in it stop early, so a run in which they complete will take
 longer. The whole circuit has about 1,420 MOSFETs, 1,140 of
