@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from luazero import measure  # noqa: E402
 
-START_CLOCKS = 64
+START_CLOCKS = 16
 WINDOW_CLOCKS = 128
 SAMPLE_DELAY = 50e-9
 

@@ -1,6 +1,7 @@
 dc accuracy and start-up of the whole modulator, +0.3 V differential input
-.param tclk=312.5n tramp=2u trel=3.5u nstart=64 nwin=128
-.param tstop={trel + (nstart + nwin + 1)*tclk}
+.param tclk=312.5n tramp=2u tfirst={8.5*tclk} trel={11.5*tclk + 20n} nrecord=144
+.param tstop={trel + (nrecord + 1)*tclk}
+.option klu
 
 .include cells/luazero.spice
 
@@ -24,11 +25,13 @@ vin0 in0 0 pwl(0 0 {tramp} 0.45)
 rip ip0 vinp 500
 rin in0 vinn 500
 
-* clock, reset, calibration off, trim at its zero code
-vclk clk0 0 pulse(0 {vdig} {8.5*tclk} 1n 1n {tclk/2 - 1n} {tclk})
-* the clock starts once the supplies are up
+* clock once the supplies are up; reset released 20 ns into a phase S
+vclk clk0 0 pulse(0 {vdig} {tfirst} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk0 clk 50
-vrst rst_n 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
+vrst rst0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
+rrst rst0 rst_n 50
+
+* calibration off, trim at its zero code
 vcal cal_short 0 0
 vt6 trim6 0 {vdig}
 vt5 trim5 0 0
@@ -41,9 +44,15 @@ vt0 trim0 0 0
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code3 code2 code1 code0 vdd vdig 0 luazero
 
+* integrator output at reset release
+.meas tran reset_out_diff_mv find par('(v(xdut.outp) - v(xdut.outn))*1e3') at={trel}
+.meas tran reset_out_cm_v find par('(v(xdut.outp) + v(xdut.outn))/2') at={trel}
+
 .save v(code3) v(code2) v(code1) v(code0) v(clk) v(rst_n) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
++ v(xdut.outp) v(xdut.outn)
 .control
 tran 1n $&tstop 0 10n
+rusage time
 linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
 set wr_singlescale
 set wr_vecnames

@@ -5,10 +5,10 @@ xbootn vinn busn sin sinb vdd 0 luazero_bootstrap
 xsamp busp busn sin sinb vrefp vrefn vcm vcmi sump sumn outp outn y3 y2 y1 y0 phs phsb phse phi phib
 + cal_short rst rstb vdd vdig 0 luazero_sampler
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 sump sumn vrefp vrefn vcmi phse phi phib vdd vdig 0 luazero_trim_dac
-xarr1 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero zero vrefp vrefn vcmi
-+ vdd vdig 0 luazero_sar_array
-xarr2 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero zero vrefp vrefn vcmi
-+ vdd vdig 0 luazero_sar_array
+xarr1 cinp cinn outp outn sump sumn zero zero zero zero zero zero zero zero zero vdig phi phib phie zero zero zero rst
++ vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
+xarr2 cinp cinn outp outn sump sumn zero zero zero zero zero zero zero zero zero vdig phi phib phie zero zero zero rst
++ vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
 xbias ibias vcmi vbcomp vbp vbnc vdd 0 luazero_bias
 xdecap vdd vdig vrefp vrefn vcm 0 luazero_decap
 vzero zero 0 0

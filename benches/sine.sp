@@ -1,6 +1,7 @@
 sine tracking and power of the whole modulator, -4 dBFS at 9.1 kHz
-.param tclk=312.5n tramp=2u trel=3.5u nstart=64 nwin=128
+.param tclk=312.5n tramp=2u tfirst={8.5*tclk} trel={11.5*tclk + 20n} nstart=16 nwin=128
 .param tstop={trel + (nstart + nwin + 1)*tclk}
+.option klu
 
 .include cells/luazero.spice
 
@@ -25,11 +26,13 @@ vin0 in0 cmi0 sin(0 -0.18929 9.1k {trel} 0)
 rip ip0 vinp 500
 rin in0 vinn 500
 
-* clock, reset, calibration off, trim at its zero code
-vclk clk0 0 pulse(0 {vdig} {8.5*tclk} 1n 1n {tclk/2 - 1n} {tclk})
-* the clock starts once the supplies are up
+* clock once the supplies are up; reset released 20 ns into a phase S
+vclk clk0 0 pulse(0 {vdig} {tfirst} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk0 clk 50
-vrst rst_n 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
+vrst rst0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
+rrst rst0 rst_n 50
+
+* calibration off, trim at its zero code
 vcal cal_short 0 0
 vt6 trim6 0 {vdig}
 vt5 trim5 0 0
@@ -50,6 +53,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3
 .meas tran power_uw param='-(idd*vdd + idig*vdig)*1e6'
 .control
 tran 1n $&tstop 0 10n
+rusage time
 linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(ip0) v(in0)
 set wr_singlescale
 set wr_vecnames

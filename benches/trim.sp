@@ -60,8 +60,10 @@ xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 sump sumn vrefp vrefn vcmi phse 
 
 * two SAR arrays tracking in every phase I, as in operation
 vb0 zero 0 0
-xarr1 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero zero vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
-xarr2 cinp cinn outp outn sump sumn zero zero zero zero phi phib phie zero zero zero vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
+xarr1 cinp cinn outp outn sump sumn zero zero zero zero zero zero zero zero zero vdig phi phib phie zero zero zero rst
++ vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
+xarr2 cinp cinn outp outn sump sumn zero zero zero zero zero zero zero zero zero vdig phi phib phie zero zero zero rst
++ vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
 
 * wire loads of the top level
 cwsp sump 0 30f

@@ -1,113 +1,142 @@
-.subckt luazero_sar_logic phs phse phi rst_n outp outn valid clkc done
-+ trk_a trkb_a trke_a cmp_a dmp_a dsw_a ba3 ba2 ba1 ba0
-+ trk_b trkb_b trke_b cmp_b dmp_b dsw_b bb3 bb2 bb1 bb0
-+ trk_c trkb_c trke_c cmp_c dmp_c dsw_c bc3 bc2 bc1 bc0
-+ y3 y2 y1 y0 code3 code2 code1 code0 s0 s1 s2 vdig vss
+.subckt luazero_sar_logic phs phsb phi phib phieb clkrn rst rst_n outp outn valid clkc done
++ y3 y2 y1 y0 code3 code2 code1 code0 s0 s0n s1 s1n s2 s2n
++ trk_a trkb_a trke_a cmp_a dmp_a dsw_a
++ trk_b trkb_b trke_b cmp_b dmp_b dsw_b
++ trk_c trkb_c trke_c cmp_c dmp_c dsw_c vdig vss
 
-* phase helpers
-x_phs_n phs_n phs vdig vss sg13g2_inv_2
-x_phi_n phi_n phi vdig vss sg13g2_inv_1
-x_phi_late phi_late phi vdig vss sg13g2_dlygate4sd3_1
-x_phi_late_n phi_late_n phi_late vdig vss sg13g2_inv_2
-x_rst rst rst_n vdig vss sg13g2_inv_1
-x_engine_rst engine_rst_n phse phs_n rst vdig vss sg13g2_a21oi_1
-
-* role state
-* The ring advances after phi_late falls, so trk and trke are already forced low by
-* phi_late_n and phi_n when the roles change.
-x_state0 s0n s0 phi_late_n s2n rst_n vdig vss sg13g2_dfrbp_1
-x_state1 s1 s1n phi_late_n s0 rst_n vdig vss sg13g2_dfrbp_1
-x_state2 s2 s2n phi_late_n s1 rst_n vdig vss sg13g2_dfrbp_1
-
-* array a: p in s0, h in s1, x in s2
-x_trk_a trk_a phi_late_n s1 vdig vss sg13g2_nor2_2
-x_trkb_a trkb_a trk_a vdig vss sg13g2_inv_2
-x_trke_a trke_a phi_n s1 vdig vss sg13g2_nor2_1
-x_cmp_a cmp_a phs_n s2 done vdig vss sg13g2_nor3_1
-x_dmp_a dmp_a phs_n done_late_n s0n vdig vss sg13g2_nor3_1
-x_dsw_a dsw_a phs_n done_late_n s2n vdig vss sg13g2_nor3_1
-x_ba3 ba3 s2 code3n s2n y3n vdig vss sg13g2_a22oi_1
-x_ba2 ba2 s2 code2n s2n y2n vdig vss sg13g2_a22oi_1
-x_ba1 ba1 s2 code1n s2n y1n vdig vss sg13g2_a22oi_1
-x_ba0 ba0 s2 code0n s2n y0n vdig vss sg13g2_a22oi_1
-
-* array b: p in s2, h in s0, x in s1
-x_trk_b trk_b phi_late_n s0 vdig vss sg13g2_nor2_2
-x_trkb_b trkb_b trk_b vdig vss sg13g2_inv_2
-x_trke_b trke_b phi_n s0 vdig vss sg13g2_nor2_1
-x_cmp_b cmp_b phs_n s1 done vdig vss sg13g2_nor3_1
-x_dmp_b dmp_b phs_n done_late_n s2n vdig vss sg13g2_nor3_1
-x_dsw_b dsw_b phs_n done_late_n s1n vdig vss sg13g2_nor3_1
-x_bb3 bb3 s1 code3n s1n y3n vdig vss sg13g2_a22oi_1
-x_bb2 bb2 s1 code2n s1n y2n vdig vss sg13g2_a22oi_1
-x_bb1 bb1 s1 code1n s1n y1n vdig vss sg13g2_a22oi_1
-x_bb0 bb0 s1 code0n s1n y0n vdig vss sg13g2_a22oi_1
-
-* array c: p in s1, h in s2, x in s0
-x_trk_c trk_c phi_late_n s2 vdig vss sg13g2_nor2_2
-x_trkb_c trkb_c trk_c vdig vss sg13g2_inv_2
-x_trke_c trke_c phi_n s2 vdig vss sg13g2_nor2_1
-x_cmp_c cmp_c phs_n s0 done vdig vss sg13g2_nor3_1
-x_dmp_c dmp_c phs_n done_late_n s1n vdig vss sg13g2_nor3_1
-x_dsw_c dsw_c phs_n done_late_n s0n vdig vss sg13g2_nor3_1
-x_bc3 bc3 s0 code3n s0n y3n vdig vss sg13g2_a22oi_1
-x_bc2 bc2 s0 code2n s0n y2n vdig vss sg13g2_a22oi_1
-x_bc1 bc1 s0 code1n s0n y1n vdig vss sg13g2_a22oi_1
-x_bc0 bc0 s0 code0n s0n y0n vdig vss sg13g2_a22oi_1
+* register reset between phase I and phase S
+* The register must hold the code until phase I has ended, because the sampler's references
+* follow it, and must read 1000 before phase S opens. The reset pulse is the gap between the
+* two while clk is high.
+xgap gap clkrn phi phs vdig vss sg13g2_nor3_1
+xers engine_rst_n gap rst vdig vss sg13g2_nor2_1
 
 * comparator clock
-* busy is high while valid is high and outside phase s. Its falling edge is delayed by
-* six gates (DAC settling, and the start of conversion after phs rises), its rising
-* edge by four gates, which keeps valid high longer than the two-gate difference.
-x_busy busy valid phs vdig vss sg13g2_nand2b_1
-x_busy1 busy1 busy vdig vss sg13g2_dlygate4sd3_1
-x_busy2 busy2 busy1 vdig vss sg13g2_dlygate4sd3_1
-x_busy3 busy3 busy2 vdig vss sg13g2_dlygate4sd3_1
-x_busy4 busy4 busy3 vdig vss sg13g2_dlygate4sd3_1
-x_busy5 busy5 busy4 vdig vss sg13g2_dlygate4sd3_1
-x_busy6 busy6 busy5 vdig vss sg13g2_dlygate4sd3_1
-x_hold hold busy4 busy6 vdig vss sg13g2_or2_1
-x_clkc clkc phs_n done hold rst vdig vss sg13g2_nor4_2
+* One delay gates both edges of clkc: after valid rises it lets the register capture before
+* the comparator resets, and after valid falls it leaves the dac time to settle.
+xvd vd valid vdig vss sg13g2_dlygate4sd3_1
+xclkc clkc phsb done vd rst vdig vss sg13g2_nor4_1
 
-* decision count
-* Johnson count 000, 100, 110, 111, 011: t1 = q1 | q3, t2 = q2, t3 = q3 mark one,
-* two and three decisions taken, done = !q1 & q3 marks four.
-x_capture capture valid vdig vss sg13g2_dlygate4sd3_1
-x_count1 q1 capture q3n engine_rst_n vdig vss sg13g2_dfrbpq_1
-x_count2 q2 capture q1 engine_rst_n vdig vss sg13g2_dfrbpq_1
-x_count3 q3 capture q2 engine_rst_n vdig vss sg13g2_dfrbpq_1
-x_q3n q3n q3 vdig vss sg13g2_inv_1
-x_t1n t1n q1 q3 vdig vss sg13g2_nor2_1
-x_t1 t1 t1n vdig vss sg13g2_inv_1
-x_t2n t2n q2 vdig vss sg13g2_inv_1
-x_done done q1 q3 vdig vss sg13g2_nor2b_1
-x_done_n done_n done vdig vss sg13g2_inv_1
-x_done_delay done_delay done vdig vss sg13g2_dlygate4sd3_1
-x_done_late_n done_late_n done done_delay vdig vss sg13g2_nand2_1
+* array roles, advanced at the end of phase I: s0, s1, s2 one-hot
+xra s1 s1n phib s0 rst_n vdig vss sg13g2_dfrbp_1
+xrb s2 s2n phib s1 rst_n vdig vss sg13g2_dfrbp_1
+xs0 s0 s1 s2 vdig vss sg13g2_nor2_1
+xs0n s0n s0 vdig vss sg13g2_inv_1
 
 * successive approximation register
-* Each bit is 0 until its trial step, 1 during it, outn from its decision on.
-x_pick3 next3n t1 y3 t1n outn vdig vss sg13g2_a22oi_1
-x_bit3 y3n capture next3n engine_rst_n vdig vss sg13g2_dfrbpq_1
-x_y3 y3 y3n vdig vss sg13g2_inv_2
-x_pick2 pick2n q2 y2 t2n outn vdig vss sg13g2_a22oi_1
-x_next2 next2 t1 pick2n vdig vss sg13g2_nand2_1
-x_bit2 y2 y2n capture next2 engine_rst_n vdig vss sg13g2_dfrbp_1
-x_pick1 pick1n q3 y1 q3n outn vdig vss sg13g2_a22oi_1
-x_next1 next1 q2 pick1n t1n vdig vss sg13g2_a21oi_1
-x_bit1 y1 y1n capture next1 engine_rst_n vdig vss sg13g2_dfrbp_1
-x_pick0 pick0n done y0 done_n outn vdig vss sg13g2_a22oi_1
-x_next0 next0 q3 pick0n t2n vdig vss sg13g2_a21oi_1
-x_bit0 y0 y0n capture next0 engine_rst_n vdig vss sg13g2_dfrbp_1
+* The register reads the dac code directly: decided bits, the trial bit, zeros, then a marker
+* that sets done. Each capture gives the trial bit the decision and sets the bit below it.
+* At a capture exactly one comparator output is high, so outp stands for the inverse of outn.
+xr3 y3n y3 vd d3 engine_rst_n vdig vss sg13g2_dfrbp_1
+xr2 y2 y2n vd d2 engine_rst_n vdig vss sg13g2_dfrbp_1
+xr1 y1 y1n vd d1 engine_rst_n vdig vss sg13g2_dfrbp_1
+xr0 y0 vd d0 engine_rst_n vdig vss sg13g2_dfrbpq_1
+xmark done donen vd below1 engine_rst_n vdig vss sg13g2_dfrbp_1
 
-* output code, transparent during phase i while y is steady
-x_code3 code3 y3 phi rst_n vdig vss sg13g2_dlhrq_1
-x_code2 code2 y2 phi rst_n vdig vss sg13g2_dlhrq_1
-x_code1 code1 y1 phi rst_n vdig vss sg13g2_dlhrq_1
-x_code0 code0 y0 phi rst_n vdig vss sg13g2_dlhrq_1
-x_code3n code3n code3 vdig vss sg13g2_inv_1
-x_code2n code2n code2 vdig vss sg13g2_inv_1
-x_code1n code1n code1 vdig vss sg13g2_inv_1
-x_code0n code0n code0 vdig vss sg13g2_inv_1
+* set bits below each position
+xbelow1n below1n y0 done vdig vss sg13g2_nor2_1
+xbelow1 below1 below1n vdig vss sg13g2_inv_1
+xbelow2 below2 y1n below1n vdig vss sg13g2_nand2_1
+xbelow2n below2n below2 vdig vss sg13g2_inv_1
+xbelow3n below3n y2 below2 vdig vss sg13g2_nor2_1
 
-.ends
+* next state: keep when set with a bit below, take outn as trial, set when the bit above is trial
+xd3 d3 below3n outp y3n vdig vss sg13g2_a21o_1
+xkeep2 keep2 below2n outp vdig vss sg13g2_nand2_1
+xset2 set2 below2 y3n vdig vss sg13g2_nor2_1
+xd2 d2 set2 keep2 y2 vdig vss sg13g2_mux2_1
+xkeep1 keep1 below1n outp vdig vss sg13g2_nand2_1
+xset1 set1 below1 y2n vdig vss sg13g2_nor2_1
+xd1 d1 set1 keep1 y1 vdig vss sg13g2_mux2_1
+xkeep0 keep0 donen outp vdig vss sg13g2_nand2_1
+xset0 set0 done y1n vdig vss sg13g2_nor2_1
+xd0 d0 set0 keep0 y0 vdig vss sg13g2_mux2_1
+
+* output code, transparent in phase I while the register holds
+xcode3 code3 y3 phi rst_n vdig vss sg13g2_dlhrq_1
+xcode2 code2 y2 phi rst_n vdig vss sg13g2_dlhrq_1
+xcode1 code1 y1 phi rst_n vdig vss sg13g2_dlhrq_1
+xcode0 code0 y0 phi rst_n vdig vss sg13g2_dlhrq_1
+
+* array a: p in s0, h in s1, x in s2
+xtrke_a trke_a phieb s1 vdig vss sg13g2_nor2_1
+xtrk_a trk_a phib s1 vdig vss sg13g2_nor2_2
+xtrkb_a trkb_a trk_a vdig vss sg13g2_inv_2
+xcmp_a cmp_a phsb done s2 vdig vss sg13g2_nor3_1
+xdmp_a dmp_a phsb donen s0n vdig vss sg13g2_nor3_1
+xdsw_a dsw_a phsb s2n vdig vss sg13g2_nor2_1
+
+* array b: p in s2, h in s0, x in s1
+xtrke_b trke_b phieb s0 vdig vss sg13g2_nor2_1
+xtrk_b trk_b phib s0 vdig vss sg13g2_nor2_2
+xtrkb_b trkb_b trk_b vdig vss sg13g2_inv_2
+xcmp_b cmp_b phsb done s1 vdig vss sg13g2_nor3_1
+xdmp_b dmp_b phsb donen s2n vdig vss sg13g2_nor3_1
+xdsw_b dsw_b phsb s1n vdig vss sg13g2_nor2_1
+
+* array c: p in s1, h in s2, x in s0
+xtrke_c trke_c phieb s2 vdig vss sg13g2_nor2_1
+xtrk_c trk_c phib s2 vdig vss sg13g2_nor2_2
+xtrkb_c trkb_c trk_c vdig vss sg13g2_inv_2
+xcmp_c cmp_c phsb done s0 vdig vss sg13g2_nor3_1
+xdmp_c dmp_c phsb donen s1n vdig vss sg13g2_nor3_1
+xdsw_c dsw_c phsb s0n vdig vss sg13g2_nor2_1
+
+* estimated wire loads: 3 fF inside the block, 15 fF on nets that run to the arrays and sampler
+cw_gap gap vss 3f
+cw_engine_rst_n engine_rst_n vss 3f
+cw_vd vd vss 3f
+cw_clkc clkc vss 10f
+cw_done done vss 3f
+cw_donen donen vss 3f
+cw_d3 d3 vss 3f
+cw_d2 d2 vss 3f
+cw_d1 d1 vss 3f
+cw_d0 d0 vss 3f
+cw_y3n y3n vss 3f
+cw_y2n y2n vss 3f
+cw_y1n y1n vss 3f
+cw_below1 below1 vss 3f
+cw_below1n below1n vss 3f
+cw_below2 below2 vss 3f
+cw_below2n below2n vss 3f
+cw_below3n below3n vss 3f
+cw_keep2 keep2 vss 3f
+cw_keep1 keep1 vss 3f
+cw_keep0 keep0 vss 3f
+cw_set2 set2 vss 3f
+cw_set1 set1 vss 3f
+cw_set0 set0 vss 3f
+cw_y3 y3 vss 15f
+cw_y2 y2 vss 15f
+cw_y1 y1 vss 15f
+cw_y0 y0 vss 15f
+cw_code3 code3 vss 15f
+cw_code2 code2 vss 15f
+cw_code1 code1 vss 15f
+cw_code0 code0 vss 15f
+cw_s0 s0 vss 10f
+cw_s0n s0n vss 10f
+cw_s1 s1 vss 10f
+cw_s1n s1n vss 10f
+cw_s2 s2 vss 10f
+cw_s2n s2n vss 10f
+cw_trk_a trk_a vss 15f
+cw_trkb_a trkb_a vss 15f
+cw_trke_a trke_a vss 15f
+cw_cmp_a cmp_a vss 15f
+cw_dmp_a dmp_a vss 15f
+cw_dsw_a dsw_a vss 15f
+cw_trk_b trk_b vss 15f
+cw_trkb_b trkb_b vss 15f
+cw_trke_b trke_b vss 15f
+cw_cmp_b cmp_b vss 15f
+cw_dmp_b dmp_b vss 15f
+cw_dsw_b dsw_b vss 15f
+cw_trk_c trk_c vss 15f
+cw_trkb_c trkb_c vss 15f
+cw_trke_c trke_c vss 15f
+cw_cmp_c cmp_c vss 15f
+cw_dmp_c dmp_c vss 15f
+cw_dsw_c dsw_c vss 15f
+.ends luazero_sar_logic

@@ -316,6 +316,18 @@ def startup_clocks(levels, target, tolerance, window):
     return int(off_target[-1]) + 1
 
 
+def window_after_startup(levels, startup, length):
+    """The length clocks of levels that follow start-up, which must fit in the record."""
+    levels = _vector(levels, "levels")
+    startup = _integer(startup, "startup", minimum=0)
+    length = _integer(length, "length", minimum=1)
+    if startup + length > levels.size:
+        raise MeasureError(
+            f"start-up at clock {startup} leaves {levels.size - startup} clocks, {length} are needed"
+        )
+    return levels[startup:startup + length]
+
+
 def rotation_errors(s0, s1, s2):
     """Clocks whose role state is not one-hot, plus steps that are not s0 -> s1 -> s2 -> s0.
 

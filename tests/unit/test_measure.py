@@ -26,6 +26,7 @@ from luazero.measure import (
     integrator_leak,
     trim_offsets,
     trim_steps,
+    window_after_startup,
 )
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -261,6 +262,19 @@ def test_startup_clocks_never_settles():
     levels[-1] = 0.5
     assert startup_clocks(levels, 0.0, 0.05, 4) == 41
     assert startup_clocks(np.zeros(40), 0.3, 0.05, 4) == 41
+
+
+def test_window_after_startup_starts_at_the_startup_clock():
+    levels = np.arange(20.0)
+    assert np.array_equal(window_after_startup(levels, 3, 5), [3, 4, 5, 6, 7])
+    assert np.array_equal(window_after_startup(levels, 0, 20), levels)
+    assert np.array_equal(window_after_startup(levels, 15, 5), [15, 16, 17, 18, 19])
+
+
+@pytest.mark.parametrize("startup, length", [(16, 5), (21, 1), (-1, 4), (2, 0), (2.5, 4)])
+def test_window_after_startup_that_does_not_fit_raises(startup, length):
+    with pytest.raises(MeasureError):
+        window_after_startup(np.arange(20.0), startup, length)
 
 
 @pytest.mark.parametrize("levels, tolerance, window", [
