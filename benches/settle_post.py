@@ -4,6 +4,7 @@ from common import measure, run_folder, say, vdig
 
 TOLERANCE = 1e-3
 BEFORE_END = 1e-9
+BEFORE_START = 0.5e-9
 
 supply = vdig()
 data = measure.read_wrdata(run_folder() / "settle.txt")
@@ -27,6 +28,7 @@ if end.size == 0 or sample.size == 0:
 final = measure.sample(t, w, sample[0] - BEFORE_END)
 phase = t <= sample[0] - BEFORE_END
 say("settle_ns", measure.settling_time(t[phase], w[phase], start[0], TOLERANCE, final) * 1e9)
-say("step_mv", (final - measure.sample(t, w, start[0])) * 1e3)
+# the step starts from the output held in the non-overlap gap, before the Cs switches conduct
+say("step_mv", (final - measure.sample(t, w, start[0] - BEFORE_START)) * 1e3)
 tracked = data["v(xarr1.gp3)"] - data["v(xarr1.gn3)"]
 say("track_error_mv", abs(measure.sample(t, tracked - w, sample[0] - BEFORE_END)) * 1e3)
