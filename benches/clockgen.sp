@@ -4,7 +4,7 @@ clock generator: non-overlap gaps and early-phase leads, after a supply ramp wit
 
 * supply and clock
 vdig0 vdig 0 pwl(0 0 {tramp} {vdig})
-vclk clk0 0 pulse(0 {vdig} {tclk0} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vclk clk0 0 pulse(0 {vdig} {tclk0} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
 
 xclk clk phs phsb phse phseb phi phib phie phieb vdig 0 luazero_clockgen

@@ -26,7 +26,7 @@ rip ip0 vinp 500
 rin in0 vinn 500
 
 * clock once the supplies are up; reset released 20 ns into a phase S
-vclk clk0 0 pulse(0 {vdig} {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vclk clk0 0 pulse(0 {vdig} {tfirst} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
 rrst rst0 rst_n 50
@@ -44,19 +44,24 @@ vt0 trim0 0 0
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code3 code2 code1 code0 vdd vdig 0 luazero
 
-* integrator output at reset release
-.meas tran reset_out_diff_mv find par('(v(xdut.outp) - v(xdut.outn))*1e3') at={trel}
-.meas tran reset_out_cm_v find par('(v(xdut.outp) + v(xdut.outn))/2') at={trel}
-
 .save v(code3) v(code2) v(code1) v(code0) v(clk) v(rst_n) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
 + v(xdut.outp) v(xdut.outn)
 .control
 tran 1n $&tstop 0 10n
 rusage time
+
+* integrator output at reset release
+meas tran reset_outp find v(xdut.outp) at=$&trel
+meas tran reset_outn find v(xdut.outn) at=$&trel
+let reset_out_diff_mv = (reset_outp - reset_outn)*1e3
+let reset_out_cm_v = (reset_outp + reset_outn)/2
+print reset_out_diff_mv reset_out_cm_v
+
 linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
 .endc
 .csparam tstop={tstop}
+.csparam trel={trel}
 .end

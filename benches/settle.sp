@@ -27,7 +27,7 @@ vy1 y1 0 0
 vy0 y0 0 0
 
 * clock and reset; reset falls in the S phase before the measured I phase
-vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 {vdig} {trel} {vdig} {trel + 1n} 0)
 vrstb rstb0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})

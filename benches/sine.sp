@@ -27,7 +27,7 @@ rip ip0 vinp 500
 rin in0 vinn 500
 
 * clock once the supplies are up; reset released 20 ns into a phase S
-vclk clk0 0 pulse(0 {vdig} {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vclk clk0 0 pulse(0 {vdig} {tfirst} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
 rrst rst0 rst_n 50

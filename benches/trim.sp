@@ -20,7 +20,7 @@ rin cm0 vinn 500
 vcal cal_short 0 {vdig}
 
 * clock; clock n rises at tclk/2 + n*tclk
-vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
 
 * code and reset sequence: groups of six clocks hold reset, a settling clock at the group's

@@ -29,7 +29,7 @@ xarrb cinp cinn outp outn sump sumn y3 y2 y1 y0 code3 code2 code1 code0 s1 s1n t
 + rst vrefp vrefn vcmi vdd vdig vss luazero_sar_array
 xarrc cinp cinn outp outn sump sumn y3 y2 y1 y0 code3 code2 code1 code0 s0 s0n trk_c trkb_c trke_c cmp_c dmp_c dsw_c
 + rst vrefp vrefn vcmi vdd vdig vss luazero_sar_array
-xcmp cinp cinn clkc cop con valid vbcomp vdd vss luazero_comparator
+xcmp cinp cinn clkc cop con valid vbcomp vcmi phseb vdd vss luazero_comparator
 xlogic phs phsb phi phib phieb clkrn rst rst_n cop con valid clkc done
 + y3 y2 y1 y0 code3 code2 code1 code0 s0 s0n s1 s1n s2 s2n
 + trk_a trkb_a trke_a cmp_a dmp_a dsw_a

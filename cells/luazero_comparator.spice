@@ -1,4 +1,10 @@
-.subckt luazero_comparator inp inn clkc outp outn valid vbcomp vdd vss
+.subckt luazero_comparator inp inn clkc outp outn valid vbcomp vcmi phseb vdd vss
+
+* inputs held at vcmi outside phase s
+* The inputs float once the arrays are released after the last decision, and the reset kick
+* of the input pair then pulled them below ground, where the switch junctions conduct.
+xm_hp inp phseb vcmi vss sg13_lv_nmos w=0.5u l=0.13u $ opens on the early phase s, before the arrays connect
+xm_hn inn phseb vcmi vss sg13_lv_nmos w=0.5u l=0.13u $ opens on the early phase s, before the arrays connect
 
 * clock
 xm_ckn clkcb clkc vss vss sg13_lv_nmos w=0.74u l=0.13u $ fast rise ends evaluation promptly

@@ -32,21 +32,16 @@ xccn outn xn cap_cmim w=16u l=16u $ 0.39 pf, about 80 deg margin in phase i
 * cmfb sense
 * The sense inputs are ports of their own, tied to the outputs above this cell, so that a
 * loop-gain bench can open the common-mode loop at the output pins.
-xcmp csp cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
-xcmn csn cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
-xscp1 csp rstb senp vss sg13_lv_nmos w=0.5u l=0.13u
-xscp2 csp rst senp vdd sg13_lv_pmos w=0.5u l=0.13u
-xscn1 csn rstb senn vss sg13_lv_nmos w=0.5u l=0.13u
-xscn2 csn rst senn vdd sg13_lv_pmos w=0.5u l=0.13u
+xcmp senp cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
+xcmn senn cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
 
-* reset preset
-* In reset the sense capacitors hold vcm - vbp with the source gates on vbp, which is the
-* charge they carry in steady state, so the loop starts settled when reset falls.
-xrcp1 csp rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xrcp2 csp rstb vcm vdd sg13_lv_pmos w=0.3u l=0.13u
-xrcn1 csn rst vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xrcn2 csn rstb vcm vdd sg13_lv_pmos w=0.3u l=0.13u
-xrcm cmc rstb vbp vdd sg13_lv_pmos w=0.3u l=0.13u
+* reset
+* Reset holds cmc on vbp while the sampler holds the outputs on vcm, so the sense capacitors
+* take the charge they carry in steady state and the loop starts settled when reset falls.
+* Shorting the first stage outputs takes the differential drive off the output stage, which
+* an output short alone cannot overcome at ss_cold.
+xrcm cmc rstb vbp vdd sg13_lv_pmos w=1u l=0.13u  $ 0.3 um left cmc 9 mv off vbp 2 us after the supply ramp at ss_cold
+xro1 o1p rst o1n vss sg13_lv_nmos w=2u l=0.13u $ first stage outputs sit near 0.35 v, where an nmos is well on
 
 * cmfb refresh
 * The refresh capacitors meet the outputs in phase s, where the load is light.

@@ -1,15 +1,16 @@
 .subckt luazero_sampler busp busn sin sinb vrefp vrefn vcm vcmi sump sumn outp outn y3 y2 y1 y0 phs phsb phse phi phib cal_short rst rstb vdd vdig vss
 
-* input or calibration short
-xcalb calb cal_short vdig vss sg13g2_inv_1
-xsin sin phsb cal_short vdig vss sg13g2_nor2_1
+* input switches, off in calibration and reset
+* The buses sit on vcm whenever the input switches are off, so the Cs bottom plates sample vcm
+* in calibration and reset and the buses have a defined level in phase I. The phase drives the
+* pmos next to the output, so that its edges do not lift the floating stack nodes above the
+* supply while reset or calibration holds the gate off.
+xsin sin rst cal_short phsb vdig vss sg13g2_nor3_1
 xsinb sinb sin vdig vss sg13g2_inv_1
-xscal scal phsb calb vdig vss sg13g2_nor2_1
-xscalb scalb scal vdig vss sg13g2_inv_1
-xmcalpn vcm scal busp vss sg13_lv_nmos w=1u l=0.13u  $ mid-rail tg, only has to settle once per clock
-xmcalpp vcm scalb busp vdd sg13_lv_pmos w=2u l=0.13u
-xmcalnn vcm scal busn vss sg13_lv_nmos w=1u l=0.13u
-xmcalnp vcm scalb busn vdd sg13_lv_pmos w=2u l=0.13u
+xmcalpn vcm sinb busp vss sg13_lv_nmos w=1u l=0.13u  $ mid-rail tg, only has to settle once per clock
+xmcalpp vcm sin busp vdd sg13_lv_pmos w=2u l=0.13u
+xmcalnn vcm sinb busn vss sg13_lv_nmos w=1u l=0.13u
+xmcalnp vcm sin busn vdd sg13_lv_pmos w=2u l=0.13u
 cpar_busp busp vss 20f
 cpar_busn busn vss 20f
 
@@ -40,58 +41,67 @@ cpar_gn0 gn0 vss 2.7f
 cpar_ctp ctp vss 30f
 cpar_ctn ctn vss 30f
 
-* bottom plates: input in s, code in i
-xap3 ap3 phi y3 vdig vss sg13g2_nand2_1
-xan3 an3 phib y3 vdig vss sg13g2_nor2_1
-xapb3 apb3 ap3 vdig vss sg13g2_inv_1
-xanb3 anb3 an3 vdig vss sg13g2_inv_1
+* local reference rails
+* Both rails open in phase S, where every bit is forced to 1, so each gp sits on railp and
+* each gn on railn and the two inputs never meet through the rails.
+xmrlp railp phs vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ carries all 15 units, a quarter of the msb switch resistance
+xmrln railn phsb vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2
+cpar_railp railp vss 10f
+cpar_railn railn vss 10f
+
+* bit drive: code in i, 1 in s
+xbn3 bn3 y3 phs vdig vss sg13g2_nor2_1
+xb3 b3 bn3 vdig vss sg13g2_inv_1
+xbn2 bn2 y2 phs vdig vss sg13g2_nor2_1
+xb2 b2 bn2 vdig vss sg13g2_inv_1
+xbn1 bn1 y1 phs vdig vss sg13g2_nor2_1
+xb1 b1 bn1 vdig vss sg13g2_inv_1
+xbn0 bn0 y0 phs vdig vss sg13g2_nor2_1
+xb0 b0 bn0 vdig vss sg13g2_inv_1
+cw_bn3 bn3 vss 3f
+cw_bn2 bn2 vss 3f
+cw_bn1 bn1 vss 3f
+cw_bn0 bn0 vss 3f
+cw_b3 b3 vss 3f
+cw_b2 b2 vss 3f
+cw_b1 b1 vss 3f
+cw_b0 b0 vss 3f
+
+* bottom plates: input in s
 xmspn3 busp phs gp3 vss sg13_lv_nmos w=3u l=0.13u  $ in series with the bootstrap, a few ns at ss_cold
 xmspp3 busp phsb gp3 vdd sg13_lv_pmos w=6u l=0.13u
 xmsnn3 busn phs gn3 vss sg13_lv_nmos w=3u l=0.13u
 xmsnp3 busn phsb gn3 vdd sg13_lv_pmos w=6u l=0.13u
-xmrpp3 vrefp ap3 gp3 vdd sg13_lv_pmos w=4u l=0.13u  $ charge transfer settles in a few ns, well inside phase i
-xmrpn3 vrefn an3 gp3 vss sg13_lv_nmos w=1.5u l=0.13u
-xmrnp3 vrefp anb3 gn3 vdd sg13_lv_pmos w=4u l=0.13u
-xmrnn3 vrefn apb3 gn3 vss sg13_lv_nmos w=1.5u l=0.13u
-
-xap2 ap2 phi y2 vdig vss sg13g2_nand2_1
-xan2 an2 phib y2 vdig vss sg13g2_nor2_1
-xapb2 apb2 ap2 vdig vss sg13g2_inv_1
-xanb2 anb2 an2 vdig vss sg13g2_inv_1
 xmspn2 busp phs gp2 vss sg13_lv_nmos w=1.5u l=0.13u
 xmspp2 busp phsb gp2 vdd sg13_lv_pmos w=3u l=0.13u
 xmsnn2 busn phs gn2 vss sg13_lv_nmos w=1.5u l=0.13u
 xmsnp2 busn phsb gn2 vdd sg13_lv_pmos w=3u l=0.13u
-xmrpp2 vrefp ap2 gp2 vdd sg13_lv_pmos w=2u l=0.13u
-xmrpn2 vrefn an2 gp2 vss sg13_lv_nmos w=0.75u l=0.13u
-xmrnp2 vrefp anb2 gn2 vdd sg13_lv_pmos w=2u l=0.13u
-xmrnn2 vrefn apb2 gn2 vss sg13_lv_nmos w=0.75u l=0.13u
-
-xap1 ap1 phi y1 vdig vss sg13g2_nand2_1
-xan1 an1 phib y1 vdig vss sg13g2_nor2_1
-xapb1 apb1 ap1 vdig vss sg13g2_inv_1
-xanb1 anb1 an1 vdig vss sg13g2_inv_1
 xmspn1 busp phs gp1 vss sg13_lv_nmos w=0.75u l=0.13u
 xmspp1 busp phsb gp1 vdd sg13_lv_pmos w=1.5u l=0.13u
 xmsnn1 busn phs gn1 vss sg13_lv_nmos w=0.75u l=0.13u
 xmsnp1 busn phsb gn1 vdd sg13_lv_pmos w=1.5u l=0.13u
-xmrpp1 vrefp ap1 gp1 vdd sg13_lv_pmos w=1u l=0.13u
-xmrpn1 vrefn an1 gp1 vss sg13_lv_nmos w=0.4u l=0.13u
-xmrnp1 vrefp anb1 gn1 vdd sg13_lv_pmos w=1u l=0.13u
-xmrnn1 vrefn apb1 gn1 vss sg13_lv_nmos w=0.4u l=0.13u
-
-xap0 ap0 phi y0 vdig vss sg13g2_nand2_1
-xan0 an0 phib y0 vdig vss sg13g2_nor2_1
-xapb0 apb0 ap0 vdig vss sg13g2_inv_1
-xanb0 anb0 an0 vdig vss sg13g2_inv_1
 xmspn0 busp phs gp0 vss sg13_lv_nmos w=0.4u l=0.13u
 xmspp0 busp phsb gp0 vdd sg13_lv_pmos w=0.8u l=0.13u
 xmsnn0 busn phs gn0 vss sg13_lv_nmos w=0.4u l=0.13u
 xmsnp0 busn phsb gn0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xmrpp0 vrefp ap0 gp0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xmrpn0 vrefn an0 gp0 vss sg13_lv_nmos w=0.2u l=0.13u
-xmrnp0 vrefp anb0 gn0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xmrnn0 vrefn apb0 gn0 vss sg13_lv_nmos w=0.2u l=0.13u
+
+* bottom plates: references
+xmrpp3 gp3 bn3 railp vdd sg13_lv_pmos w=4u l=0.13u  $ charge transfer settles in a few ns, well inside phase i
+xmrpn3 gp3 bn3 railn vss sg13_lv_nmos w=1.5u l=0.13u
+xmrnp3 gn3 b3 railp vdd sg13_lv_pmos w=4u l=0.13u
+xmrnn3 gn3 b3 railn vss sg13_lv_nmos w=1.5u l=0.13u
+xmrpp2 gp2 bn2 railp vdd sg13_lv_pmos w=2u l=0.13u
+xmrpn2 gp2 bn2 railn vss sg13_lv_nmos w=0.75u l=0.13u
+xmrnp2 gn2 b2 railp vdd sg13_lv_pmos w=2u l=0.13u
+xmrnn2 gn2 b2 railn vss sg13_lv_nmos w=0.75u l=0.13u
+xmrpp1 gp1 bn1 railp vdd sg13_lv_pmos w=1u l=0.13u
+xmrpn1 gp1 bn1 railn vss sg13_lv_nmos w=0.4u l=0.13u
+xmrnp1 gn1 b1 railp vdd sg13_lv_pmos w=1u l=0.13u
+xmrnn1 gn1 b1 railn vss sg13_lv_nmos w=0.4u l=0.13u
+xmrpp0 gp0 bn0 railp vdd sg13_lv_pmos w=0.5u l=0.13u
+xmrpn0 gp0 bn0 railn vss sg13_lv_nmos w=0.2u l=0.13u
+xmrnp0 gn0 b0 railp vdd sg13_lv_pmos w=0.5u l=0.13u
+xmrnn0 gn0 b0 railn vss sg13_lv_nmos w=0.2u l=0.13u
 
 * top plates: vcmi in s, opening first, summing node in i
 xmtvp ctp phse vcmi vss sg13_lv_nmos w=2u l=0.13u  $ about 1 kohm at ss_cold
@@ -100,8 +110,10 @@ xmtsp ctp phi sump vss sg13_lv_nmos w=2u l=0.13u  $ pole in the feedback path fa
 xmtsn ctn phi sumn vss sg13_lv_nmos w=2u l=0.13u
 
 * integrator reset
+* An nmos at mid-rail has about 0.48 V of gate drive at ss_cold, so the outputs are pulled to
+* vcm by pmos switches with their wells on vcm, which lowers the threshold.
 xmrsp sump rst vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmrsn sumn rst vcmi vss sg13_lv_nmos w=1u l=0.13u
-xmron outp rst outn vss sg13_lv_nmos w=2u l=0.13u  $ shorts the output differentially, cmfb holds the common mode
-xmrop outp rstb outn vdd sg13_lv_pmos w=4u l=0.13u
+xmrop outp rstb vcm vcm sg13_lv_pmos w=32u l=0.13u ng=8  $ sinks the 13 ua the output stage pushes at ss_cold within 8 mv of vcm
+xmron outn rstb vcm vcm sg13_lv_pmos w=32u l=0.13u ng=8
 .ends luazero_sampler

@@ -113,3 +113,60 @@ Cases of the second review
        8-unit group) track to within 45 uV at ss_cold with the outputs near mid-rail, 1 ns
        before the arrays sample (settle bench, schematic, ``track_error_mv``).
      - The settle bench measures the voltage on the tracking arrays at each corner.
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The whole-circuit transient stopped with NaN a few ns after the first clock edge: the
+       kit's PSP103 has no Newton limiting, and the clock generator's hold ramps drove the
+       iterates to -10 V, +89 V and then NaN.
+     - blocks dc_accuracy, startup, sine_tracking, power
+     - Clock generator from gates and a three-cell delay line; default chgtol; reset holds
+       phase S with every plate on a defined level (array top plates and comparator inputs
+       on vcmi, Cs sampling vcm); benches drive the clock with 0.5 ns edges
+       (``doc/failures.rst``).
+     - The dc and sine benches at tt. Open: the dc deck at tt still stops on the first step
+       after a rising clock edge, 42 clocks after reset (pending rows dc_accuracy, startup).
+   * - 12
+     - ``chgtol=1e-12`` switched off step control on femtofarad nodes, so stack nodes drifted
+       to -1 V and +2.6 V and phase edges came out 1.35 ns early.
+     - hides integration errors
+     - Default chgtol in ``signoff/luazero.toml``.
+     - The clockgen bench prints the gaps and leads at every corner (rows ``clock_gap`` and
+       ``clock_lead`` of the project's configuration).
+   * - 13
+     - About 60 CPU-s a clock, most of it in the four decisions led by a six-gate busy loop.
+     - blocks the CI budget
+     - SAR logic of 510 transistors with one delay gate in the comparator loop, a five-flop
+       register that is the DAC code, a two-flop role ring; arrays and sampler on local
+       reference rails.
+     - CPU-s per clock at tt from the dc run's log, in the README.
+   * - 14
+     - The settle bench's 200 mV step read 219.5 mV at ff_cold.
+     - misreads the settling row's step
+     - No charge was missing. The bench read the starting value after the Cs switches had
+       begun to conduct, and now reads it in the non-overlap gap.
+     - The settle bench prints step_mv at every corner.
+   * - 15
+     - Loop gain 57 dB at ss_hot, common-mode loop gain about 9 dB.
+     - may cost accuracy or swing
+     - None yet. The dc bench at ss_hot and its output common mode decide it with the
+       corner runs.
+     - dc_accuracy at ss_hot (pending with the other corners).
+   * - 16
+     - In reset at ss_cold the integrator outputs sat 150 mV apart, because the mid-rail output
+       short had too little gate drive.
+     - startup at ss_cold
+     - The first-stage outputs are shorted in reset, and the outputs are pulled to vcm by PMOS
+       switches whose wells sit on vcm.
+     - The dc bench prints the differential output and common mode at reset release.

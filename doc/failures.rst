@@ -60,40 +60,83 @@ Tracking error read past the sampling edge
 At ff_cold the early phase I falls only 25 ps before phase I, closer than the 0.1 ns grid of the
 settle bench's record, so the bench read the array bottom plates after they had left the
 outputs and reported 410 mV. It now reads the tracking error 1 ns before the sampling edge
-(45 uV at ss_cold). The 25 ps between the two edges at ff_cold is thin for bottom-plate sampling
-and is a finding against ``luazero_clockgen``.
+(45 uV at ss_cold). The 25 ps between the two edges at ff_cold was thin for bottom-plate sampling.
+The clock generator that replaced that cell leads by at least 0.37 ns at ff_cold (clockgen
+bench, schematic).
 
-Transient runs stop with 'timestep too small' (open)
-----------------------------------------------------
+Whole-circuit transients stopped with 'timestep too small'
+-----------------------------------------------------------
 
-The whole-circuit transients (dc, sine) stop at the first clock edges after reset, and the
-trim bench after 2 to 40 us, with 'timestep too small' at vdd or vrefp. In the accepted time
-points before one such stop, the middle node of the series PMOS pair in standard-cell NOR gates
-(the sampler's reference-switch gates) had drifted to -1.3 V and then -1.7 V. That node floats
-while both devices are off, and nothing in the kit's PSP transistors, loaded through OSDI, holds
-it, so its voltage wanders numerically. A shunt of 1 nS from every node (``rshunt=1e9``) kept
-those nodes inside the rails but did not stop the failures: the dc deck then stopped about 9 ns
-after the first clock edge with every node inside the rails, and a trim run still stopped at
-2.5 us, so the option is not used.
+The dc and sine decks stopped at the first clock edges after reset, and the trim deck after 2 to
+40 us. ngspice reported 'trouble with node vdd', but that is only the first free node of the
+matrix. The kit's PSP103 is loaded through OSDI without Newton limiting, so a large Newton step
+makes it return NaN, and every retry at a smaller step starts again from the NaN iterate. Two
+things led the iterates there and are removed, and a third stop remains:
 
-Also tried on the same failing decks, none of which removed the stop: ``method=trap``; ``gmin``,
-``abstol``, ``vntol``, ``trtol``, ``pivtol``, ``pivrel``, ``rshunt`` from 1e7 to 1e11 and
-``reltol=1e-4``; the KLU solver; a 10 ns and a 2 ns largest step; ideal phases in place of the
-clock generator; either version of the SAR logic; a 1 mOhm supply source; removing the
-bootstraps, the trim DAC or the decoupling. Each change moved the stop in time. A start from the
-operating point at full supply stopped at its first time point. ``chgtol=1e-12`` is kept because
-it roughly halved the CPU time (the trim steps moved by 3 % against the default). Every cap_cmim
-binary group is now a single capacitor sized to its unit count, which cut the capacitor count
-from about 420 to 50. On-chip supply and reference decoupling (``luazero_decap``) was added at
-the same time, because a real die needs it. The cause is not found, so the dc, sine and trim
-rows stand in ``signoff/pending``.
+- The clock generator made its non-overlap from analog hold ramps, a long-channel NMOS
+  discharging 53 fF into a NOR input. While a ramp crossed the NOR threshold the iterates in the
+  delay chain reached -10 V and +89 V. ``luazero_clockgen`` now takes its gaps from a line of
+  three delay cells and has no capacitors and no long-channel devices of its own.
+- ``chgtol=1e-12`` switched off truncation-error control on femtofarad nodes, so floating nodes
+  inside standard-cell stacks drifted to -1 V and +2.6 V and phase edges came out early. The
+  option is gone and the default holds.
+- With the gate-only clock generator in place the dc deck still stopped at the first rising
+  clock edge after reset with 1 ns clock edges from the bench, and at the eleventh to
+  thirteenth rising edge with 0.2 ns edges, each time on the first step after the edge's
+  breakpoint. ``rshunt=1e10``, ``cshunt=1e-15``, ``itl4=50``, ``maxord=1``, a 5 ns largest
+  step and a run without KLU each left the stop at one of those two edges. A clock without
+  breakpoints (a tanh of a sine) stopped on the first falling edge.
 
-CPU time per clock far above the plan (open)
---------------------------------------------
+The stop is still open (``signoff/pending``). With 0.5 ns clock edges, as an on-chip clock
+buffer gives them, the dc deck at tt converts for 42 clocks after reset and stops on the first
+step after the 43rd rising edge (16.72 us). Edges of 0.3 ns, a 5 ns largest step, or a reset
+released one clock later each stop it at 15.47 us, and 0.7 ns edges at 4.53 us. Every stop
+falls on the first step after a rising clock edge, and in a failing run that saved every node
+each node was inside the rails at the last accepted point, so the step history decides where
+it falls. Up to the stop the codes and the role rotation are right (codes 9 to 13 around the
+ideal 10.9, roles in the order s0, s1, s2). Whether the simulator's
+missing limiting alone explains it is not shown yet: that needs a run with a limiting shim
+around the kit's PSP103.
 
-A transient of the clock generator, SAR logic and comparator alone took about 86 CPU-s a clock
-at every corner (gear, reltol=1e-4), where the plan allows 5 CPU-s a clock for the whole
-circuit. Each PSP device evaluation costs about 6.5 us, and a clock needs about 2,400 time
-points, 1,570 of them in the four decisions. Fewer devices in the logic and looser tolerances
-are the levers; neither has been tried on the whole circuit, which does not run yet. It stands
-in ``signoff/pending`` as ``cpu_per_clock``.
+The comparator inputs, which floated after the last decision and were kicked 0.4 V below
+ground by the input pair's reset, are now held at vcmi outside phase S. That change alone did
+not move the stop.
+
+CPU time per clock
+------------------
+
+The first cut took about 86 CPU-s a clock for the clock generator, SAR logic and comparator
+alone. A six-gate busy loop led each of the four decisions, and the logic held 778
+transistors. The SAR logic now has one delay gate in the comparator loop, a five-flop register
+that reads as the DAC code (decided bits, trial bit, zeros and a done marker), a two-flop role
+ring and 510 transistors. The SAR arrays and the sampler drive their bottom plates from local
+reference rails, which takes the break-before-make gates out of every bit.
+
+Settle bench read its step 9 % high at ff_cold
+----------------------------------------------
+
+The 200 mV step read 219.5 mV at ff_cold and 201 mV elsewhere. No extra charge reached the
+integrator. The bench took the starting value at the 50 % point of phase I's rising edge, by
+which time the Cs switches conduct and the summing node has jumped, and how far it had moved
+depended on the edge rate. The bench now reads the starting value 0.5 ns earlier, inside the
+non-overlap gap, and the step reads 199.78 mV at tt and 199.93 mV at ff_cold (settle bench,
+schematic).
+
+Early-phase lead of the gate-only clock generator
+-------------------------------------------------
+
+The first gate-only cut gave a lead of 0.23 ns at ff_cold. The bench's clock went straight into
+the loaded early-phase gates, and phie and phi passed through the same number of stages. An
+inverter on the clock input and one more stage in front of phib bring the lead to 0.37 ns at
+ff_cold (clockgen bench, schematic).
+
+Integrator outputs 150 mV apart in reset at ss_cold
+---------------------------------------------------
+
+In reset the outputs were shorted by an NMOS and PMOS pair at mid-rail, which gets about 0.48 V
+of gate drive at 1.08 V and -40 C, so the opamp's own open-loop drive held the outputs 150 mV
+apart. The first-stage outputs, which sit near 0.35 V where an NMOS is well on, are now shorted
+in reset, so the second stage has no differential drive, and each output is pulled to vcm by a
+wide PMOS whose well sits on vcm for a lower threshold. In a scratch reset deck (not kept) the
+outputs sat equal at 0.6002, 0.6001, 0.6082 and 0.6006 V at tt, ss_hot, ss_cold and ff_cold,
+and a full-supply operating point in reset converged at each of those corners.

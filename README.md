@@ -24,43 +24,74 @@ devices, cap_cmim and sg13g2_stdcell cells.
 
 ## Status
 
-The blocks, the top level `cells/luazero.spice` and the five benches exist. The stability and
-settle benches run at every corner. The whole-circuit benches (dc, sine) do not yet get past
-the first S phase after reset, and the trim bench stops after 2 to 40 us at most corners:
-ngspice stops with 'timestep too small' (see `doc/failures.rst`). Their rows, the loop model,
-the calibration logic and the drawn opamp stand in `signoff/pending`.
+Every block, the top level `cells/luazero.spice` and six benches exist. The stability, settle,
+clock generator and trim benches run to the end at every corner they were tried at, and the
+whole modulator converts at tt: with +0.3 V in, the codes settle within a few clocks to 10, 11
+and 12 around the ideal 10.9, and the three SAR arrays take their roles in the order
+P(n+1) = H(n-1), H(n+1) = P(n). The dc deck still stops with 'timestep too small' on the first
+step after a rising clock edge, 13 to 45 clocks after reset depending on the bench's clock edge
+(`doc/failures.rst`), so dc_accuracy and startup have no figure yet. Those rows, the sine rows
+until the sine deck is shown to finish within CI time, the other corners of the transistor
+rows, the loop model, the calibration logic and the drawn opamp stand in `signoff/pending`.
+
+Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
+bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
+first-stage outputs of the opamp are shorted and its outputs are pulled to vcm, so every
+capacitor plate and latch has a path to a defined level.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from `signoff run signoff/luazero.toml`
-as recorded in `spec/values.csv` by that run. Rows that are not listed were not measured.
+Figures from the schematic (no block is drawn yet), from `signoff sim signoff/luazero.toml
+BENCH --corner CORNER` runs of this revision on a loaded 8-core machine, as printed by those
+runs. Rows that are not listed were not measured.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| phase_margin (deg) | 74.9 | 85.3 | 84.1 | 70.4 | at least 60 |
-| differential crossover (MHz) | 52.6 | 27.6 | 47.1 | 55.4 | |
-| cm_phase_margin (deg) | 108.1 | 96.1 | 91.6 | 110.7 | at least 60 |
-| settling to 0.1 % of 200 mV (ns) | 24.6 | 40.7 | 60.0 | 14.9 | at most 120 |
-| tracking error on the arrays (mV) | 0.0001 | 0.003 | 0.045 | 0.001 | |
-| trim step, smallest to largest (mV) | stopped | stopped | stopped | 0.292 to 0.299 | 0.2 to 0.5 |
-| dc_accuracy, startup, sine_tracking, power | not measured | not measured | not measured | not measured | |
+| phase_margin (deg) | 73.1 | 83.6 | 80.4 | 76.3 | at least 60 |
+| differential crossover (MHz) | 48.3 | 27.6 | 49.5 | 55.0 | |
+| differential DC loop gain (dB) | 63.6 | 57.0 | 69.0 | 66.0 | |
+| cm_phase_margin (deg) | 114.1 | 116.3 | 124.2 | 117.3 | at least 60 |
+| settling to 0.1 % of 200 mV (ns) | 33.5 | 50.9 | 69.8 | 21.5 | at most 120 |
+| settle bench step (mV) | 199.78 | 199.64 | 199.80 | 199.93 | |
+| tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
+| clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
+| early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
+| trim step, smallest to largest (mV) | 0.290 to 0.319 | | | | 0.2 to 0.5 |
+| trim step over five mismatch samples (mV) | 0.272 to 0.348 | | | | 0.2 to 0.5 |
 
-All figures are from the schematic (no block is drawn yet), from the project's
-`signoff run signoff/luazero.toml` in `.ci/run` on a clean clone of this revision (stability and
-settle benches, and the one trim run that completed). The tracking error is the voltage on the tracking arrays against the integrator
-output 1 ns before the arrays sample. That whole CI run took 457 s of wall time on an 8-core
-machine; the dc, sine and trim runs in it stop early, so a run in which they complete will take
-longer. The whole circuit has about 1,420 MOSFETs, 1,140 of
-them in standard cells. Its CPU time per modulator clock is not recorded yet, because no
-whole-circuit run has reached steady conversion. A scratch block transient (schematic, not kept
-in the repository) of the clock generator, SAR logic and comparator alone, with a stand-in for the arrays, took 855 CPU-s for 10 clocks at tt
-(gear, reltol=1e-4; about 6.5 us per device evaluation and 2,400 time points a clock), far
-above the 5 CPU-s per clock planned for the whole circuit.
+The tracking error is the voltage on the tracking arrays against the integrator output 1 ns
+before the arrays sample. The clock generator's gap is measured from the falling phase at 10 %
+of vdig to the rising one at 10 %, and the lead between the 50 % points of an early phase and
+its main phase.
+
+## Size and CPU time
+
+The whole circuit has 1,095 MOSFETs (counted from the subcircuits, standard cells flattened):
+
+| block | MOSFETs |
+|---|---|
+| luazero_sar_logic | 510 |
+| luazero_sar_array, three | 276 |
+| luazero_sampler | 78 |
+| luazero_trim_dac | 76 |
+| luazero_clockgen | 58 |
+| luazero_comparator | 29 |
+| luazero_opamp | 29 |
+| luazero_bootstrap, two | 20 |
+| top-level reset and clock gates | 10 |
+| luazero_bias | 9 |
+
+The dc run at tt (`signoff sim`, schematic) took 1,408 CPU-s of analysis up to its stop 42
+clocks after reset, about 32 CPU-s a clock, on a machine that ran ten other ngspice jobs at the
+same time. A scratch run (not kept) of an earlier state of the same circuit, with a two-cell
+delay line in the clock generator and four other jobs on the machine, took about 22 CPU-s a
+clock, with about 400 accepted time points a clock, 270 of them in the 10 ns of the SAR
+conversion, and 9 ms of device evaluation per Newton iteration.
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
-and pytest, and `signoff`, the sign-off command installed on the project's machines. The last
+and pytest for the bench scripts and their tests, and `signoff`, the sign-off command installed on the project's machines. The last
 line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failure stands in `signoff/pending`.
 
