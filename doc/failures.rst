@@ -137,6 +137,8 @@ In reset the outputs were shorted by an NMOS and PMOS pair at mid-rail, which ge
 of gate drive at 1.08 V and -40 C, so the opamp's own open-loop drive held the outputs 150 mV
 apart. The first-stage outputs, which sit near 0.35 V where an NMOS is well on, are now shorted
 in reset, so the second stage has no differential drive, and each output is pulled to vcm by a
-wide PMOS whose well sits on vcm for a lower threshold. In a scratch reset deck (not kept) the
-outputs sat equal at 0.6002, 0.6001, 0.6082 and 0.6006 V at tt, ss_hot, ss_cold and ff_cold,
-and a full-supply operating point in reset converged at each of those corners.
+wide PMOS whose well sits on vcm for a lower threshold. In a scratch reset deck (not kept) of
+an earlier state of this fix the outputs sat equal at 0.6002, 0.6001, 0.6082 and 0.6006 V at tt,
+ss_hot, ss_cold and ff_cold, and a full-supply operating point in reset converged at each of
+those corners. The dc bench at tt reads 0.0 mV between the outputs and 0.6002 V of common mode
+at reset release.
