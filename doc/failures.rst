@@ -93,7 +93,9 @@ step after the 43rd rising edge (16.72 us). Edges of 0.3 ns, a 5 ns largest step
 released one clock later each stop it at 15.47 us, and 0.7 ns edges at 4.53 us. Every stop
 falls on the first step after a rising clock edge, and in a failing run that saved every node
 each node was inside the rails at the last accepted point, so the step history decides where
-it falls. Up to the stop the codes and the role rotation are right (codes 9 to 13 around the
+it falls. The sine deck at tt, with the same circuit and clock, stopped the same way 105 clocks
+after reset (36.41 us), 40 clocks short of its record. Up to the stop the codes and the role
+rotation are right (codes 9 to 13 around the
 ideal 10.9, roles in the order s0, s1, s2). Whether the simulator's
 missing limiting alone explains it is not shown yet: that needs a run with a limiting shim
 around the kit's PSP103.

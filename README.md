@@ -30,9 +30,9 @@ whole modulator converts at tt: with +0.3 V in, the codes settle within a few cl
 and 12 around the ideal 10.9, and the three SAR arrays take their roles in the order
 P(n+1) = H(n-1), H(n+1) = P(n). The dc deck still stops with 'timestep too small' on the first
 step after a rising clock edge, 13 to 45 clocks after reset depending on the bench's clock edge
-(`doc/failures.rst`), so dc_accuracy and startup have no figure yet. Those rows, the sine rows
-until the sine deck is shown to finish within CI time, the other corners of the transistor
-rows, the loop model, the calibration logic and the drawn opamp stand in `signoff/pending`.
+(`doc/failures.rst`), so dc_accuracy and startup have no figure yet, and the sine deck stops
+the same way 105 of its 145 clocks after reset. Those rows, the sine rows, the other corners of
+the transistor rows, the loop model, the calibration logic and the drawn opamp stand in `signoff/pending`.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
