@@ -144,3 +144,29 @@ an earlier state of this fix the outputs sat equal at 0.6002, 0.6001, 0.6082 and
 ss_hot, ss_cold and ff_cold, and a full-supply operating point in reset converged at each of
 those corners. The dc bench at tt reads 0.0 mV between the outputs and 0.6002 V of common mode
 at reset release.
+
+Input buses floated in phase I
+------------------------------
+
+With the input switches off in phase I the input buses floated, and the stability bench's
+operating point, which starts from phase I, lost its footing on them. The buses are now held at
+vcm whenever the input switches are off, which also makes the Cs bottom plates sample vcm in
+calibration and in reset.
+
+Stability bench operating point (open)
+--------------------------------------
+
+The stability bench recomputes the operating point for each ac run. At tt and ss_cold that
+operating point failed in a scratch check and ngspice fell back to a transient operating point,
+in which the 1e9 H loop-break inductors are open and the summing nodes float (0.58 V against a
+vcmi of 0.37 V at ss_cold). A scratch copy with ``rshunt=1e12`` and a ``.nodeset`` of every node
+from a checked operating point gave valid operating points at every corner. The bench is not
+changed yet, and the margins it prints stand in ``signoff/pending`` as not trusted.
+
+Trim steps spread at ff_cold
+----------------------------
+
+At ff_cold the steps between adjacent trim codes spread from 0.144 to 0.452 mV, where tt gives
+0.290 to 0.319 mV (trim bench, schematic, ``signoff run`` on a clean clone). The smallest step
+misses the 0.2 mV row. The cause is not found yet. It stands in ``signoff/pending`` with the
+other corners.

@@ -43,7 +43,8 @@ capacitor plate and latch has a path to a defined level.
 
 Figures from the schematic (no block is drawn yet), from `signoff sim signoff/luazero.toml
 BENCH --corner CORNER` runs of this revision on a loaded 8-core machine, as printed by those
-runs. Rows that are not listed were not measured.
+runs, except the trim steps at ss_hot, ss_cold and ff_cold, which come from a `signoff run` of
+`.ci/run` on a clean clone of this revision. Rows that are not listed were not measured.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -56,8 +57,15 @@ runs. Rows that are not listed were not measured.
 | tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.290 to 0.319 | | | | 0.2 to 0.5 |
+| trim step, smallest to largest (mV) | 0.290 to 0.319 | 0.258 to 0.354 | 0.205 to 0.354 | 0.144 to 0.452 | 0.2 to 0.5 |
 | trim step over five mismatch samples (mV) | 0.272 to 0.348 | | | | 0.2 to 0.5 |
+
+The stability bench recomputes the operating point for each of its ac runs. In a scratch check
+that operating point failed at tt and ss_cold and fell back to a transient one with the
+loop-break inductors open, so the margins in the table are not trusted until the bench holds
+its operating point (`signoff/pending`, stability_bench_op). A scratch copy of the bench with
+`rshunt=1e12` and a `.nodeset` from a checked operating point read phase margins of 76.0, 83.6,
+93.6 and 69.1 deg at tt, ss_hot, ss_cold and ff_cold.
 
 The tracking error is the voltage on the tracking arrays against the integrator output 1 ns
 before the arrays sample. The clock generator's gap is measured from the falling phase at 10 %
