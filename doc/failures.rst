@@ -129,7 +129,7 @@ Early-phase lead of the gate-only clock generator
 
 The first gate-only cut gave a lead of 0.23 ns at ff_cold. The bench's clock went straight into
 the loaded early-phase gates, and phie and phi passed through the same number of stages. An
-inverter on the clock input and one more stage in front of phib bring the lead to 0.37 ns at
+inverter on the clock input and one more stage in front of phib bring the early-phase lead to 0.37 ns at
 ff_cold (clockgen bench, schematic).
 
 Integrator outputs 150 mV apart in reset at ss_cold

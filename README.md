@@ -69,7 +69,7 @@ its operating point (`signoff/pending`, stability_bench_op). A scratch copy of t
 
 The tracking error is the voltage on the tracking arrays against the integrator output 1 ns
 before the arrays sample. The clock generator's gap is measured from the falling phase at 10 %
-of vdig to the rising one at 10 %, and the lead between the 50 % points of an early phase and
+of vdig to the rising one at 10 %, and the early-phase lead between the 50 % points of an early phase and
 its main phase.
 
 ## Size and CPU time
