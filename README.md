@@ -96,6 +96,13 @@ delay line in the clock generator and four other jobs on the machine, took about
 clock, with about 400 accepted time points a clock, 270 of them in the 10 ns of the SAR
 conversion, and 9 ms of device evaluation per Newton iteration.
 
+A clean-clone `.ci/run` of this revision, before the two clock generator rows were given their
+reason, took 3,533 s of wall time on an 8-core machine: 2,824 s for the specification rows,
+bound by the sine run, and 705 s for the planted fault. It ended SIGNOFF FAIL only because
+those two rows lacked the reason that the cell has no vdd supply; with the reason added, a
+sign-off run of the clock generator rows alone passes them. The whole `.ci/run` has not been
+repeated on the final revision.
+
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
