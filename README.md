@@ -91,7 +91,8 @@ The whole circuit has 1,095 MOSFETs (counted from the subcircuits, standard cell
 
 The dc run at tt (`signoff sim`, schematic) took 1,408 CPU-s of analysis up to its stop 42
 clocks after reset, about 32 CPU-s a clock, on a machine that ran ten other ngspice jobs at the
-same time. A scratch run (not kept) of an earlier state of the same circuit, with a two-cell
+same time. There is no CPU-s figure per clock at ss_cold yet: the dc run at ss_cold in the
+clean-clone `.ci/run` stopped 4 ns after the reset release, before its first clock. A scratch run (not kept) of an earlier state of the same circuit, with a two-cell
 delay line in the clock generator and four other jobs on the machine, took about 22 CPU-s a
 clock, with about 400 accepted time points a clock, 270 of them in the 10 ns of the SAR
 conversion, and 9 ms of device evaluation per Newton iteration.
