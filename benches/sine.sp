@@ -47,17 +47,24 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3
 
 .save v(code3) v(code2) v(code1) v(code0) v(clk) v(rst_n) v(ip0) v(in0) i(vsup) i(vdig0)
 
-* power over the window, bench references and clock excluded
-.meas tran idd avg i(vsup) from={trel + nstart*tclk} to={trel + (nstart + nwin)*tclk}
-.meas tran idig avg i(vdig0) from={trel + nstart*tclk} to={trel + (nstart + nwin)*tclk}
-.meas tran power_uw param='-(idd*vdd + idig*vdig)*1e6'
+* power over the window, bench references and clock excluded; measured in the control
+* section before linearize, because ngspice evaluates .meas lines a second time at the end of
+* the run, on the linearized plot, which holds no supply current, and prints power_uw failed
 .control
 tran 1n $&tstop 0 10n
 rusage time
+meas tran idd avg i(vsup) from=$&twin0 to=$&twin1
+meas tran idig avg i(vdig0) from=$&twin0 to=$&twin1
+let power_uw = -(idd*$&vsupply + idig*$&vdigital)*1e6
+print power_uw
 linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(ip0) v(in0)
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(ip0) v(in0)
 .endc
 .csparam tstop={tstop}
+.csparam twin0={trel + nstart*tclk}
+.csparam twin1={trel + (nstart + nwin)*tclk}
+.csparam vsupply={vdd}
+.csparam vdigital={vdig}
 .end

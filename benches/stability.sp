@@ -1,5 +1,15 @@
 loop gains of the integrator with its phase-I load, differential and common mode
 .param tvdd=1
+* every node gets 1 Tohm to ground: the trim DAC and array plates that float in phase I then
+* have a dc path, so each ac run's operating point converges by gmin stepping instead of
+* falling back to a transient one with the loop-break inductors open; 1 Tohm against the
+* smallest plate (about 4 fF) puts its pole near 40 Hz, far below the 1 kHz start of the sweep
+.option rshunt=1e12
+* a first guess near the tt operating point: without it source stepping at tt settled on a
+* second solution, with |T| of 0.0006 at 1 kHz, which the post rejects
+.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(cmc)=0.82
++ v(xop.o1p)=0.34 v(xop.o1n)=0.34 v(xop.xp)=0.17 v(xop.xn)=0.17
++ v(xop.tail)=0.75 v(xop.ap)=0.55 v(xop.an)=0.55
 
 * supplies and references
 vsup vdd 0 {vdd}

@@ -2,6 +2,10 @@
 
 from common import measure, run_folder, say
 
+log = run_folder() / "run.log"
+if not log.is_file():
+    raise measure.MeasureError(f"{log} is missing")
+measure.check_operating_points(log.read_text())
 data = measure.read_wrdata(run_folder() / "stability.txt", complex_names=True)
 freq = data["frequency"].real
 

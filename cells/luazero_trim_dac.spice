@@ -87,4 +87,20 @@ xmpp6 bp6 sel6 vrefp vdd sg13_lv_pmos w=1u l=0.13u  $ drives at most 0.23 pf, se
 xmpn6 bp6 sel6 vrefn vss sg13_lv_nmos w=0.5u l=0.13u
 xmnp6 bn6 selb6 vrefp vdd sg13_lv_pmos w=1u l=0.13u
 xmnn6 bn6 selb6 vrefn vss sg13_lv_nmos w=0.5u l=0.13u
+* estimated wire loads of the select nets: each runs about 20 um from its gate to
+* the switch pair beside its capacitor group (0.15 ff/um of metal 2)
+cpar_sel0 sel0 vss 3f
+cpar_selb0 selb0 vss 3f
+cpar_sel1 sel1 vss 3f
+cpar_selb1 selb1 vss 3f
+cpar_sel2 sel2 vss 3f
+cpar_selb2 selb2 vss 3f
+cpar_sel3 sel3 vss 3f
+cpar_selb3 selb3 vss 3f
+cpar_sel4 sel4 vss 3f
+cpar_selb4 selb4 vss 3f
+cpar_sel5 sel5 vss 3f
+cpar_selb5 selb5 vss 3f
+cpar_sel6 sel6 vss 3f
+cpar_selb6 selb6 vss 3f
 .ends luazero_trim_dac

@@ -135,8 +135,11 @@ Findings of the review of the first landing
        phase S with every plate on a defined level (array top plates and comparator inputs
        on vcmi, Cs sampling vcm); benches drive the clock with 0.5 ns edges
        (``doc/failures.rst``).
-     - The dc and sine benches at tt. Open: the dc deck at tt still stops on the first step
-       after a rising clock edge, 42 clocks after reset (pending rows dc_accuracy, startup).
+     - The dc and sine benches at tt. They still stop on the first step after a clock edge;
+       the same decks through the project's Newton-limiting shim (``make limshim``, README
+       "Simulator aid") complete, with iterates clamped at the clock edges and no accepted time
+       point clamped, which shows the stop to be the simulator's missing limiting. The rows
+       stand pending with 'tool:' reasons and the shim's figures.
    * - 12
      - ``chgtol=1e-12`` switched off step control on femtofarad nodes, so stack nodes drifted
        to -1 V and +2.6 V and phase edges came out 1.35 ns early.

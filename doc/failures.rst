@@ -87,18 +87,26 @@ things led the iterates there and are removed, and a third stop remains:
   step and a run without KLU each left the stop at one of those two edges. A clock without
   breakpoints (a tanh of a sine) stopped on the first falling edge.
 
-The stop is still open (``signoff/pending``). With 0.5 ns clock edges, as an on-chip clock
-buffer gives them, the dc deck at tt converts for 42 clocks after reset and stops on the first
-step after the 43rd rising edge (16.72 us). Edges of 0.3 ns, a 5 ns largest step, or a reset
-released one clock later each stop it at 15.47 us, and 0.7 ns edges at 4.53 us. Every stop
-falls on the first step after a rising clock edge, and in a failing run that saved every node
-each node was inside the rails at the last accepted point, so the step history decides where
-it falls. The sine deck at tt, with the same circuit and clock, stopped the same way 105 clocks
-after reset (36.41 us), 40 clocks short of its record. Up to the stop the codes and the role
-rotation are right (codes 9 to 13 around the
-ideal 10.9, roles in the order s0, s1, s2). Whether the simulator's
-missing limiting alone explains it is not shown yet: that needs a run with a limiting shim
-around the kit's PSP103.
+With 0.5 ns clock edges, as an on-chip clock buffer gives them, the dc deck at tt converts for
+42 clocks after reset and stops on the first step after the 43rd rising edge (16.72 us). Edges
+of 0.3 ns, a 5 ns largest step, or a reset released one clock later each stop it at 15.47 us,
+and 0.7 ns edges at 4.53 us. The sine deck at tt stopped the same way 105 clocks after reset
+(36.41 us). Up to the stop the codes and the role rotation are right.
+
+Cause, shown with the Newton-limiting shim (README, "Simulator aid"): the same dc deck, with the
+same cells, options and corner libraries, run through the shim, which evaluates the kit's own
+PSP103 at node voltages clamped to -1.5 V to 2.7 V and counts the clamps. In the first three
+clocks after reset, where the first 3,000 clamps were traced, the Newton iterates left the
+rails by volts at every rising and falling clock edge: at the second rising edge after reset
+phie went to +4.05 V and phieb to -5.9 V, and inner nodes of the SAR logic's track-enable
+gates to +9 V, 0.37 ns after the bench's clock started to rise; over the whole record the iterates reached
+-240 V and +417 V. With the clamp the run went past 16.72 us and completed its 145 clocks, no
+accepted time point had a clamped last evaluation, and the record converted as the stopped
+one had (start-up at once, 0.385 % FS, role rotation right). Without limiting, where such an
+iterate lands decides whether PSP103 returns NaN, which is why every option and edge time only
+moved the stop. The stop is the simulator's missing limiting, not the circuit: the rows that
+need the whole record stand in ``signoff/pending`` with reasons that start with 'tool:', and the
+shim's runs in ``make check`` give their figures.
 
 The comparator inputs, which floated after the last decision and were kicked 0.4 V below
 ground by the input pair's reset, are now held at vcmi outside phase S. That change alone did
@@ -153,15 +161,28 @@ operating point, which starts from phase I, lost its footing on them. The buses 
 vcm whenever the input switches are off, which also makes the Cs bottom plates sample vcm in
 calibration and in reset.
 
-Stability bench operating point (open)
---------------------------------------
+Stability bench operating point
+-------------------------------
 
 The stability bench recomputes the operating point for each ac run. At tt and ss_cold that
-operating point failed in a scratch check and ngspice fell back to a transient operating point,
-in which the 1e9 H loop-break inductors are open and the summing nodes float (0.58 V against a
-vcmi of 0.37 V at ss_cold). A scratch copy with ``rshunt=1e12`` and a ``.nodeset`` of every node
-from a checked operating point gave valid operating points at every corner. The bench is not
-changed yet, and the margins it prints stand in ``signoff/pending`` as not trusted.
+operating point failed and ngspice fell back to a transient operating point, in which the 1e9 H
+loop-break inductors are open and the summing nodes float (0.58 V against a vcmi of 0.37 V at
+ss_cold), so the margins came from a wrong point. With ``rshunt=1e12`` alone, source stepping at
+tt then settled on a second solution with a loop gain of 0.0006 at 1 kHz. The bench now has
+``rshunt=1e12`` and a ``.nodeset`` of the opamp's nodes near their tt values; every one of its
+four operating points converges by gmin stepping at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim`` runs), and the post script fails when the run log shows a transient-op
+fallback (``measure.check_operating_points``). Phase margin moved from 73.1 to 76.0 deg at tt and
+from 80.4 to 93.6 deg at ss_cold.
+
+Power read 'failed' at the end of the sine run
+----------------------------------------------
+
+The first sine run to complete (through the shim) printed power_uw = 181 and then, after the
+linearize that writes the record, evaluated its ``.meas`` lines a second time on the linearized
+plot, which holds no supply current, and printed power_uw failed. The early stops had hidden
+this. The supply currents are now measured with ``meas`` in the control section, before
+linearize, and power_uw is printed once.
 
 Trim steps spread at ff_cold
 ----------------------------

@@ -465,6 +465,23 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1) / denominator
 
 
+def check_operating_points(log_text):
+    """Raise MeasureError when an ngspice log shows an operating point from a transient op.
+
+    ngspice falls back silently to a transient operating point when gmin and source stepping
+    fail ('Transient op started'); with the loop-break inductors of the stability bench open,
+    that point is wrong. An empty log, or one that shows an aborted analysis, fails too.
+    """
+    if not isinstance(log_text, str) or not log_text.strip():
+        raise MeasureError("the run log is missing or empty")
+    fallbacks = log_text.count("Transient op started")
+    if fallbacks:
+        raise MeasureError(f"{fallbacks} operating point(s) fell back to a transient op")
+    for failure in ("Timestep too small", "simulation(s) aborted", "Simulation interrupted"):
+        if failure in log_text:
+            raise MeasureError(f"the run log shows a failed analysis: {failure}")
+
+
 def gain_db(value):
     """20 log10 |value|."""
     magnitude = abs(complex(value)) if np.ndim(value) == 0 else None

@@ -7,6 +7,7 @@ from luazero.measure import (
     MeasureError,
     MissingDoneError,
     average_power,
+    check_operating_points,
     code_level,
     codes,
     conversion_times,
@@ -664,3 +665,32 @@ def test_phase_margin_of_a_leading_phase_at_crossover_is_negative():
     unstable = 1000 / (1 - 1j * freq / 1e4)
     margin, _ = phase_margin(freq, unstable)
     assert margin == pytest.approx(-90, abs=1)
+
+
+OP_CONVERGED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+OP_FALLBACK = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_operating_points_converged_passes():
+    check_operating_points(OP_CONVERGED + OP_CONVERGED)
+
+
+@pytest.mark.parametrize("log", [OP_FALLBACK + OP_CONVERGED, OP_CONVERGED + OP_FALLBACK])
+def test_operating_points_fallback_raises(log):
+    with pytest.raises(MeasureError, match="1 operating point"):
+        check_operating_points(log)
+
+
+@pytest.mark.parametrize("log", ["", "   ", None, OP_CONVERGED + "doAnalyses: TRAN:  Timestep too small"])
+def test_operating_points_missing_or_failed_raises(log):
+    with pytest.raises(MeasureError):
+        check_operating_points(log)

@@ -1,0 +1,327 @@
+# Deck assembly for runs through the Newton-limiting shim (a simulator aid, not part
+# of the IP). It writes, outside signoff, the run folder that a signoff sim run of the
+# same bench and corner holds: the kit's corner libraries, the project's [spice]
+# options, the corner's temperature and supplies, the cells and the bench deck. The
+# header follows the one signoff writes at the top of its run.sp; the tests compare
+# it with two such headers kept in tests/fixtures.
+
+namespace eval deck {}
+
+# Split one TOML line at its first '#' outside a string.
+proc deck::strip_comment {line} {
+    set quoted 0
+    set n [string length $line]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $line $i]
+        if {$c eq "\\" && $quoted} {
+            incr i
+        } elseif {$c eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$c eq "#" && !$quoted} {
+            return [string range $line 0 [expr {$i - 1}]]
+        }
+    }
+    if {$quoted} {
+        error "unterminated string in TOML line: $line"
+    }
+    return $line
+}
+
+# Open brackets and braces minus closed ones, outside strings.
+proc deck::depth {text} {
+    set quoted 0
+    set d 0
+    set n [string length $text]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $text $i]
+        if {$quoted} {
+            if {$c eq "\\"} {
+                incr i
+            } elseif {$c eq "\""} {
+                set quoted 0
+            }
+        } elseif {$c eq "\""} {
+            set quoted 1
+        } elseif {$c in {[ \{}} {
+            incr d
+        } elseif {$c in {] \}}} {
+            incr d -1
+        }
+    }
+    return $d
+}
+
+# Parse one TOML value: a string, a number, a boolean, an array or an inline table.
+proc deck::value {text} {
+    set text [string trim $text]
+    if {$text eq ""} {
+        error "empty TOML value"
+    }
+    set first [string index $text 0]
+    if {$first eq "\""} {
+        if {[string index $text end] ne "\"" || [string length $text] < 2} {
+            error "unterminated TOML string: $text"
+        }
+        return [subst -nocommands -novariables [string range $text 1 end-1]]
+    }
+    if {$first eq "\["} {
+        if {[string index $text end] ne "\]"} {
+            error "unterminated TOML array: $text"
+        }
+        set items {}
+        foreach item [split_top [string range $text 1 end-1]] {
+            lappend items [value $item]
+        }
+        return $items
+    }
+    if {$first eq "\{"} {
+        if {[string index $text end] ne "\}"} {
+            error "unterminated TOML inline table: $text"
+        }
+        set table [dict create]
+        foreach pair [split_top [string range $text 1 end-1]] {
+            set eq [string first = $pair]
+            if {$eq < 0} {
+                error "TOML inline table entry without '=': $pair"
+            }
+            dict set table [string trim [string range $pair 0 [expr {$eq - 1}]]] \
+                [value [string range $pair [expr {$eq + 1}] end]]
+        }
+        return $table
+    }
+    if {$text in {true false}} {
+        return $text
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    error "unreadable TOML value: $text"
+}
+
+# Split the inside of an array or inline table at top-level commas.
+proc deck::split_top {text} {
+    set parts {}
+    set quoted 0
+    set d 0
+    set start 0
+    set n [string length $text]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $text $i]
+        if {$quoted} {
+            if {$c eq "\\"} {
+                incr i
+            } elseif {$c eq "\""} {
+                set quoted 0
+            }
+        } elseif {$c eq "\""} {
+            set quoted 1
+        } elseif {$c in {[ \{}} {
+            incr d
+        } elseif {$c in {] \}}} {
+            incr d -1
+        } elseif {$c eq "," && $d == 0} {
+            lappend parts [string range $text $start [expr {$i - 1}]]
+            set start [expr {$i + 1}]
+        }
+    }
+    set last [string trim [string range $text $start end]]
+    if {$last ne ""} {
+        lappend parts $last
+    }
+    set out {}
+    foreach p $parts {
+        if {[string trim $p] ne ""} {
+            lappend out [string trim $p]
+        }
+    }
+    return $out
+}
+
+# Read TOML text into a list of {section dict} pairs, in order. A [[name]] array entry
+# is a section named name; the top of the file is the section "".
+proc deck::toml_sections {text} {
+    set sections {}
+    set name ""
+    set table [dict create]
+    set pending ""
+    set lineno 0
+    foreach raw [split $text \n] {
+        incr lineno
+        set line [strip_comment $raw]
+        if {$pending ne ""} {
+            append pending " " $line
+            if {[depth $pending] > 0} {
+                continue
+            }
+            set line $pending
+            set pending ""
+        } elseif {[string trim $line] eq ""} {
+            continue
+        }
+        set line [string trim $line]
+        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]$} $line -> next]
+                || [regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]$} $line -> next]} {
+            lappend sections $name $table
+            set name $next
+            set table [dict create]
+            continue
+        }
+        set eq [string first = $line]
+        if {$eq < 0} {
+            error "unparsed TOML line $lineno: $raw"
+        }
+        if {[depth $line] > 0} {
+            set pending $line
+            continue
+        }
+        set key [string trim [string range $line 0 [expr {$eq - 1}]]]
+        if {![regexp {^[A-Za-z0-9_-]+$} $key]} {
+            error "unparsed TOML key on line $lineno: $raw"
+        }
+        dict set table $key [value [string range $line [expr {$eq + 1}] end]]
+    }
+    if {$pending ne ""} {
+        error "unterminated TOML array or table at the end"
+    }
+    lappend sections $name $table
+    return $sections
+}
+
+# The entries of one section name, as a list of dicts.
+proc deck::entries {sections name} {
+    set out {}
+    foreach {section table} $sections {
+        if {$section eq $name} {
+            lappend out $table
+        }
+    }
+    return $out
+}
+
+# The one entry of section name whose key "name" is value.
+proc deck::named {sections section value} {
+    set found {}
+    foreach table [entries $sections $section] {
+        if {[dict exists $table name] && [dict get $table name] eq $value} {
+            lappend found $table
+        }
+    }
+    if {[llength $found] != 1} {
+        error "expected one \[\[$section\]\] named '$value', found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+proc deck::read_file {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The header lines of a run at one corner, as signoff writes them: the kit's corner
+# libraries, the [spice] options with the seed, the temperature and the supplies.
+proc deck::header {corner models options seed} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "corner lacks '$key'"
+        }
+    }
+    set process [dict get $corner process]
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process corner '$process'"
+    }
+    set comment "* run at $process, [dict get $corner vdd] V, [dict get $corner temp] C"
+    set res typ
+    set cap typ
+    set hbt typ
+    foreach key {res cap hbt} {
+        if {[dict exists $corner $key]} {
+            set $key [dict get $corner $key]
+            if {[set $key] ni {typ wcs bcs}} {
+                error "unknown $key corner '[set $key]'"
+            }
+            append comment ", $key [set $key]"
+        }
+    }
+    set lines [list $comment]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
+    lappend lines ".lib $models/cornerRES.lib res_$res"
+    lappend lines ".lib $models/cornerCAP.lib cap_$cap"
+    lappend lines ".lib $models/cornerHBT.lib hbt_$hbt"
+    lappend lines ".lib $models/cornerDIO.lib dio_$process"
+    lappend lines ".include $models/sg13g2_bondpad.lib"
+    set option ".option seed=$seed"
+    if {$options ne ""} {
+        append option " $options"
+    }
+    lappend lines $option
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    if {[dict exists $corner params]} {
+        dict for {k v} [dict get $corner params] {
+            lappend lines ".param $k=$v"
+        }
+    }
+    return $lines
+}
+
+# The .spiceinit of a run through the shim: the kit's OSDI objects with the shim in
+# place of psp103.osdi.
+proc deck::spiceinit {osdi_dir shim root} {
+    set lines {
+        {set num_threads=1}
+        {set ng_nomodcheck}
+        {set norefvalue}
+        {set numdgt=10}
+    }
+    lappend lines "osdi $osdi_dir/mosvar.osdi"
+    lappend lines "osdi $shim"
+    lappend lines "osdi $osdi_dir/psp103_nqs.osdi"
+    lappend lines "osdi $osdi_dir/r3_cmc.osdi"
+    lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"
+    return $lines
+}
+
+# Figures printed as 'name = number' in a run log or a post script's output.
+proc deck::figures {text} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} \
+                $line -> name number]} {
+            dict set out $name $number
+        }
+    }
+    return $out
+}
+
+# Counts from the shim's report; every key must be there.
+proc deck::shim_report {text} {
+    set want {limshim_evaluations limshim_clamped_evaluations limshim_nan_inputs
+        limshim_accepted_clamped limshim_lowest_iterate_v limshim_highest_iterate_v}
+    set got [figures $text]
+    foreach key $want {
+        if {![dict exists $got $key]} {
+            error "the shim's report lacks $key"
+        }
+    }
+    return $got
+}
+
+# The simulator stopped early or failed, as its log shows. A record cut short in any
+# other way fails in the bench's post script, which counts the clocks it needs.
+proc deck::log_failure {text} {
+    foreach pattern {
+        {Timestep too small}
+        {doAnalyses:}
+        {simulation\(s\) aborted}
+        {Error: }
+        {failed!}
+    } {
+        if {[regexp -line -- ".*$pattern.*" $text line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

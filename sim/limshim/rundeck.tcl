@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# Runs one bench deck at one corner outside signoff, through the Newton-limiting shim
+# (build/limshim/limshim.osdi), and prints the bench's figures with the shim's counts.
+# A simulator aid, not part of the IP and not a sign-off: see README, "Simulator aid".
+#
+#   tclsh sim/limshim/rundeck.tcl BENCH CORNER
+#
+# Exits 1 when the simulation stops early or fails, when the post script fails, when
+# the shim's report is missing or garbled, or when an accepted time point's last
+# evaluation was clamped.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here deck.tcl]
+
+proc fail {message} {
+    puts stderr "limshim: $message"
+    exit 1
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh sim/limshim/rundeck.tcl BENCH CORNER"
+    exit 2
+}
+lassign $argv bench_name corner_name
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+set config [deck::toml_sections [deck::read_file [file join $root signoff luazero.toml]]]
+set limits [deck::toml_sections [deck::read_file [file join $root signoff luazero.limits.toml]]]
+set kit [dict get [lindex [deck::entries $limits ""] 0] kit]
+if {$kit ne "ihp-sg13g2"} {
+    fail "the shim wraps the PSP103 of ihp-sg13g2, not $kit"
+}
+set bench [deck::named $config bench $bench_name]
+set corner [deck::named $limits corner $corner_name]
+set spice [lindex [deck::entries $config spice] 0]
+set options [expr {[dict exists $spice options] ? [dict get $spice options] : ""}]
+set library [lindex [deck::entries $config library] 0]
+set schematic [dict get $library schematic]
+
+set kitdir [file join $env(PDK_ROOT) ihp-sg13g2]
+set models [file join $kitdir libs.tech ngspice models]
+set osdi [file join $kitdir libs.tech ngspice osdi]
+set stdcells [file join $kitdir libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set shim [file join $root build limshim limshim.osdi]
+foreach path [list $models $osdi $stdcells $shim] {
+    if {![file exists $path]} {
+        fail "missing $path"
+    }
+}
+
+set dir [file join $root build limshim $bench_name $corner_name]
+file delete -force $dir
+file mkdir $dir
+
+# cells: the kit's standard cells, then each listed block's schematic
+set cells [list ".include $stdcells"]
+foreach cell [dict get $library cells] {
+    set path [file join $root [string map [list "{cell}" $cell] $schematic]]
+    if {![file exists $path]} {
+        fail "missing schematic $path"
+    }
+    lappend cells ".include $path"
+}
+set f [open [file join $dir cells.spice] w]
+puts $f [join $cells \n]
+close $f
+
+set header [deck::header $corner $models $options 1]
+lappend header ".include cells.spice"
+set f [open [file join $dir run.sp] w]
+puts $f [join $header \n]
+# the deck's first line is its title; the header's first line takes its place
+set text [deck::read_file [file join $root [dict get $bench deck]]]
+puts -nonewline $f [string range $text [expr {[string first \n $text] + 1}] end]
+close $f
+
+set f [open [file join $dir .spiceinit] w]
+puts $f [join [deck::spiceinit $osdi $shim $root] \n]
+close $f
+
+set env(LIMSHIM_REPORT) [file join $dir limshim.txt]
+set env(LIMSHIM_PROGRESS) 1e-5
+set started [clock milliseconds]
+set status [catch {
+    exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $dir
+} message]
+set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+set log [deck::read_file [file join $dir run.log]]
+if {$status} {
+    fail "ngspice failed in $dir: $message"
+}
+set problem [deck::log_failure $log]
+if {$problem ne ""} {
+    fail "$bench_name at $corner_name: $problem (see $dir/run.log)"
+}
+if {![file exists $env(LIMSHIM_REPORT)]} {
+    fail "the shim wrote no report"
+}
+set counts [deck::shim_report [deck::read_file $env(LIMSHIM_REPORT)]]
+
+set figures [deck::figures $log]
+if {[dict exists $bench post]} {
+    set env(SIGNOFF_DIR) $dir
+    set env(SIGNOFF_CORNER) $corner_name
+    set env(SIGNOFF_PROCESS) [dict get $corner process]
+    set env(SIGNOFF_VDD) [dict get $corner vdd]
+    set env(SIGNOFF_TEMP) [dict get $corner temp]
+    set env(SIGNOFF_SEED) 1
+    if {[dict exists $corner params]} {
+        dict for {k v} [dict get $corner params] {
+            set env(SIGNOFF_[string toupper $k]) $v
+        }
+    }
+    if {[catch {exec sh -c {cd "$1" && shift && exec "$@"} sh $root {*}[dict get $bench post] 2>@1} out]} {
+        fail "$bench_name at $corner_name: post script failed: $out"
+    }
+    set f [open [file join $dir post.log] w]
+    puts $f $out
+    close $f
+    set figures [dict merge $figures [deck::figures $out]]
+}
+
+puts "limshim $bench_name at $corner_name (schematic, through the Newton-limiting shim)"
+dict for {name value} $figures {
+    if {[string match limshim_* $name]} {
+        continue
+    }
+    puts [format "  %s.%s = %s" $bench_name $name $value]
+}
+dict for {name value} $counts {
+    puts [format "  %s = %s" $name $value]
+}
+puts [format "  wall_s = %.0f" $wall]
+if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> cpu]} {
+    puts [format "  analysis_cpu_s = %s" $cpu]
+}
+if {[dict get $counts limshim_accepted_clamped] != 0} {
+    fail "$bench_name at $corner_name: [dict get $counts limshim_accepted_clamped] accepted time points were clamped"
+}

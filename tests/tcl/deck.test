@@ -1,0 +1,134 @@
+# Tests of sim/limshim/deck.tcl: the TOML reading, the run header against two headers
+# that signoff wrote (tests/fixtures), the figure reader and the shim's report.
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root sim limshim deck.tcl]
+
+proc fixture {name} {
+    global root
+    return [string trimright [deck::read_file [file join $root tests fixtures $name]] \n]
+}
+
+set toml {
+include = "x.toml"   # a comment
+# a full-line comment
+[library]
+cells = ["a", "b",
+         "c"]
+schematic = "cells/{cell}.spice"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = { vdig = 1.2 }
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = { vdig = 1.08 }
+
+[[bench]]
+name = "dc"
+about = "a # inside a string"
+}
+
+test toml-1 {a multi-line array and a string with a hash} -body {
+    set s [deck::toml_sections $toml]
+    list [dict get [lindex [deck::entries $s library] 0] cells] \
+        [dict get [deck::named $s bench dc] about]
+} -result {{a b c} {a # inside a string}}
+
+test toml-2 {two corners, picked by name in either order} -body {
+    set s [deck::toml_sections $toml]
+    list [dict get [deck::named $s corner ss_hot] temp] [dict get [deck::named $s corner tt] temp] \
+        [dict get [deck::named $s corner tt] params]
+} -result {85 27 {vdig 1.2}}
+
+test toml-3 {a missing entry fails} -body {
+    deck::named [deck::toml_sections $toml] corner ff_cold
+} -returnCodes error -match glob -result {expected one*ff_cold*found 0}
+
+test toml-4 {a garbled line fails} -body {
+    deck::toml_sections "name = \"tt\"\nthis is not toml\n"
+} -returnCodes error -match glob -result {unparsed TOML line 2*}
+
+test toml-5 {an unterminated array fails} -body {
+    deck::toml_sections "cells = \[\"a\",\n\"b\"\n"
+} -returnCodes error -match glob -result {unterminated*}
+
+set models /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models
+
+test header-1 {the tt header is the one signoff wrote} -body {
+    set corner [dict create name tt process tt vdd 1.2 temp 27 params {vdig 1.2}]
+    set lines [deck::header $corner $models method=gear 1]
+    lappend lines ".include cells.spice"
+    join $lines \n
+} -result [fixture signoff_header_tt.sp]
+
+test header-2 {the ss_hot header is the one signoff wrote} -body {
+    set corner [dict create name ss_hot process ss vdd 1.08 temp 85 res wcs cap wcs hbt wcs \
+        params {vdig 1.08}]
+    set lines [deck::header $corner $models method=gear 1]
+    lappend lines ".include cells.spice"
+    join $lines \n
+} -result [fixture signoff_header_ss_hot.sp]
+
+test header-3 {an unknown process fails} -body {
+    deck::header [dict create name x process qq vdd 1.2 temp 27] $models "" 1
+} -returnCodes error -match glob -result {unknown process*}
+
+test header-4 {a corner without a temperature fails} -body {
+    deck::header [dict create name x process tt vdd 1.2] $models "" 1
+} -returnCodes error -match glob -result {corner lacks 'temp'}
+
+test figures-1 {figures of a log, signs and exponents kept} -body {
+    deck::figures "power_uw            =  2.5e+02\nreset_out_diff_mv = -1.5\nnode 3.0\nTotal analysis time (seconds) = 12"
+} -result {power_uw 2.5e+02 reset_out_diff_mv -1.5}
+
+test figures-2 {a failed measurement gives no figure} -body {
+    deck::figures "power_uw            =   failed"
+} -result {}
+
+set report "limshim_window_v = -1.5 2.7
+limshim_evaluations = 1000
+limshim_clamped_evaluations = 12
+limshim_nan_inputs = 0
+limshim_accepted_clamped = 0
+limshim_lowest_iterate_v = -5.9
+limshim_highest_iterate_v = 9.06
+"
+
+test report-1 {the shim's report is read} -body {
+    set r [deck::shim_report $report]
+    list [dict get $r limshim_clamped_evaluations] [dict get $r limshim_lowest_iterate_v]
+} -result {12 -5.9}
+
+test report-2 {a report with a line missing fails} -body {
+    deck::shim_report [string map {"limshim_accepted_clamped = 0\n" ""} $report]
+} -returnCodes error -result {the shim's report lacks limshim_accepted_clamped}
+
+test report-3 {an empty report fails} -body {
+    deck::shim_report ""
+} -returnCodes error -match glob -result {the shim's report lacks *}
+
+test log-1 {a stopped run is a failure} -body {
+    deck::log_failure "doAnalyses: TRAN:  Timestep too small; time = 1e-5\nTotal analysis time (seconds) = 3"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-5}
+
+test log-2 {an aborted simulation is a failure} -body {
+    deck::log_failure "Circuit: x\n    Simulation interrupted due to error!\n simulation(s) aborted\n"
+} -result {simulation(s) aborted}
+
+test log-3 {a clean log passes} -body {
+    deck::log_failure "Circuit: x\nTotal analysis time (seconds) = 3"
+} -result {}
+
+cleanupTests

@@ -25,14 +25,14 @@ devices, cap_cmim and sg13g2_stdcell cells.
 ## Status
 
 Every block, the top level `cells/luazero.spice` and six benches exist. The stability, settle,
-clock generator and trim benches run to the end at every corner they were tried at, and the
-whole modulator converts at tt: with +0.3 V in, the codes settle within a few clocks to 10, 11
-and 12 around the ideal 10.9, and the three SAR arrays take their roles in the order
-P(n+1) = H(n-1), H(n+1) = P(n). The dc deck still stops with 'timestep too small' on the first
-step after a rising clock edge, 13 to 45 clocks after reset depending on the bench's clock edge
-(`doc/failures.rst`), so dc_accuracy and startup have no figure yet, and the sine deck stops
-the same way 105 of its 145 clocks after reset. Those rows, the sine rows, the other corners of
-the transistor rows, the loop model, the calibration logic and the drawn opamp stand in `signoff/pending`.
+clock generator and trim benches run to the end at every corner they were tried at. The whole
+modulator converts at tt, but ngspice 45 applies no Newton limiting to the kit's PSP103, and the
+dc and sine decks stop with 'timestep too small' on the first step after a clock edge before
+their records end (`doc/failures.rst`). Run through the project's Newton-limiting shim (see
+"Simulator aid" below), the same decks at tt complete and meet dc_accuracy, startup,
+sine_tracking and power; those rows stand in `signoff/pending` with reasons that start with
+'tool:', and `make check` prints the shim's figures. The other corners of the transistor rows,
+the loop model, the calibration logic and the drawn opamp stand in `signoff/pending` too.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
@@ -42,16 +42,28 @@ capacitor plate and latch has a path to a defined level.
 ## Results
 
 Figures from the schematic (no block is drawn yet), from `signoff sim signoff/luazero.toml
-BENCH --corner CORNER` runs of this revision on a loaded 8-core machine, as printed by those
-runs, except the trim steps at ss_hot, ss_cold and ff_cold, which come from a `signoff run` of
-`.ci/run` on a clean clone of this revision. Rows that are not listed were not measured.
+BENCH --corner CORNER` runs on a loaded 8-core machine, as printed by those runs, except the
+trim steps at ss_hot, ss_cold and ff_cold, which come from the `signoff run` of a clean-clone
+`.ci/run` of the previous revision (the trim DAC has since gained wire loads on its select
+nets), and the dc and sine figures, which come from `make limshim` runs of this
+revision (the same decks through the Newton-limiting shim, outside signoff, not a sign-off).
+Rows that are not listed were not measured.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| phase_margin (deg) | 73.1 | 83.6 | 80.4 | 76.3 | at least 60 |
-| differential crossover (MHz) | 48.3 | 27.6 | 49.5 | 55.0 | |
-| differential DC loop gain (dB) | 63.6 | 57.0 | 69.0 | 66.0 | |
-| cm_phase_margin (deg) | 114.1 | 116.3 | 124.2 | 117.3 | at least 60 |
+| dc_accuracy, +0.3 V in, through the shim (% FS) | 0.385 | | | | at most 0.5 |
+| mean output, 128 clocks (mV) | 297.69 | | | | 300 ideal |
+| startup, through the shim (clocks) | 0 | | | | at most 64 |
+| sine_tracking, through the shim (% FS) | 0.090 | | | | at most 0.5 |
+| power, through the shim (uW) | 181 | | | | at most 300 |
+| differential output at reset release (mV) | 0.0 | | | | |
+| output common mode at reset release (V) | 0.6002 | | | | |
+| longest SAR conversion (ns) | 10.01 | | | | |
+| phase_margin (deg) | 76.0 | 83.6 | 93.6 | 69.1 | at least 60 |
+| differential crossover (MHz) | 38.5 | 27.6 | 33.7 | 55.5 | |
+| differential DC loop gain (dB) | 59.2 | 57.0 | 65.7 | 59.7 | |
+| cm_phase_margin (deg) | 116.0 | 116.3 | 120.0 | 117.1 | at least 60 |
+| common-mode DC loop gain (dB) | 9.4 | 10.1 | 10.0 | 8.4 | |
 | settling to 0.1 % of 200 mV (ns) | 33.5 | 50.9 | 69.8 | 21.5 | at most 120 |
 | settle bench step (mV) | 199.78 | 199.64 | 199.80 | 199.93 | |
 | tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
@@ -60,12 +72,12 @@ runs, except the trim steps at ss_hot, ss_cold and ff_cold, which come from a `s
 | trim step, smallest to largest (mV) | 0.290 to 0.319 | 0.258 to 0.354 | 0.205 to 0.354 | 0.144 to 0.452 | 0.2 to 0.5 |
 | trim step over five mismatch samples (mV) | 0.272 to 0.348 | | | | 0.2 to 0.5 |
 
-The stability bench recomputes the operating point for each of its ac runs. In a scratch check
-that operating point failed at tt and ss_cold and fell back to a transient one with the
-loop-break inductors open, so the margins in the table are not trusted until the bench holds
-its operating point (`signoff/pending`, stability_bench_op). A scratch copy of the bench with
-`rshunt=1e12` and a `.nodeset` from a checked operating point read phase margins of 76.0, 83.6,
-93.6 and 69.1 deg at tt, ss_hot, ss_cold and ff_cold.
+The stability bench recomputes the operating point for each of its four ac runs. It used to
+fall back to a transient operating point at tt and ss_cold, with the loop-break inductors open,
+and printed margins from that wrong point. It now gives every node 1 Tohm to ground and a first
+guess near the tt operating point; each of the four operating points then converges by gmin
+stepping at every corner, and the post script fails when the run log shows a transient-op
+fallback. The margins in the table come from that bench.
 
 The tracking error is the voltage on the tracking arrays against the integrator output 1 ns
 before the arrays sample. The clock generator's gap is measured from the falling phase at 10 %
@@ -89,27 +101,47 @@ The whole circuit has 1,095 MOSFETs (counted from the subcircuits, standard cell
 | top-level reset and clock gates | 10 |
 | luazero_bias | 9 |
 
-The dc run at tt (`signoff sim`, schematic) took 1,408 CPU-s of analysis up to its stop 42
-clocks after reset, about 32 CPU-s a clock, on a machine that ran ten other ngspice jobs at the
-same time. There is no CPU-s figure per clock at ss_cold yet: the dc run at ss_cold in the
-clean-clone `.ci/run` stopped 4 ns after the reset release, before its first clock. A scratch run (not kept) of an earlier state of the same circuit, with a two-cell
-delay line in the clock generator and four other jobs on the machine, took about 22 CPU-s a
-clock, with about 400 accepted time points a clock, 270 of them in the 10 ns of the SAR
-conversion, and 9 ms of device evaluation per Newton iteration.
-
-A clean-clone `.ci/run` of this revision, before the two clock generator rows were given their
-reason, took 3,533 s of wall time on an 8-core machine: 2,824 s for the specification rows,
-bound by the sine run, and 705 s for the planted fault. It ended SIGNOFF FAIL only because
-those two rows lacked the reason that the cell has no vdd supply; with the reason added, a
-sign-off run of the clock generator rows alone passes them. The whole `.ci/run` has not been
-repeated on the final revision.
+The dc deck at tt through the shim (`make limshim`, schematic) took 4,651 CPU-s of analysis
+for the 2 us supply ramp, the reset and 145 clocks, about 32 CPU-s a clock, with three other
+ngspice jobs on the 8-core machine; the sine deck took 4,663 CPU-s. A short scratch run of the
+same deck (the ramp, reset and 13 clocks, `rusage all`) spent 92 % of its analysis time loading
+the matrix, most of it device evaluation: 1,095 PSP103 evaluations an iteration at about 9 us each, about 10 ms
+an iteration, 4.7 iterations an accepted-or-rejected time point, and 26 % of its time points
+rejected. The aim is 15 CPU-s a clock (`signoff/pending`, cpu_per_clock). There is no CPU-s
+figure per clock at ss_cold yet: the dc run at ss_cold in the last clean-clone `.ci/run`
+stopped 4 ns after the reset release, and ss_cold has not been run through the shim.
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
-and pytest for the bench scripts and their tests, and `signoff`, the sign-off command installed on the project's machines. The last
-line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failure stands in `signoff/pending`.
+and pytest for the bench scripts and their tests, Tcl 8.6 with tcllib (tcltest) for the
+scripts in Tcl and their tests, a C compiler for the simulator aid below, and `signoff`, the
+sign-off command installed on the project's machines. The last line that `signoff run` prints
+is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands
+in `signoff/pending`. The bench post-processing and the measurements are still in Python; their
+move to Tcl is open work. The shim is C because ngspice loads models only as
+compiled OSDI objects, which Tcl cannot provide.
+
+## Simulator aid: the Newton-limiting shim
+
+`sim/limshim/limshim.c` is a simulator aid, not part of the IP, and signoff never uses it. The
+kit's PSP103 is compiled through OpenVAF without `$limit`, so ngspice 45 applies no Newton
+limiting to it: a large Newton step makes the model return NaN and the run ends 'timestep too
+small'. The shim is an OSDI object that ngspice loads in place of the kit's `psp103.osdi`. It
+calls the kit's own model, but evaluates it, and builds the Newton right-hand side, at node
+voltages clamped to -1.5 V to 2.7 V, a window outside every legitimate level of the circuit,
+and reports each clamped evaluation as limited, so ngspice cannot accept an iteration that was
+clamped. It counts the clamped evaluations and the accepted time points whose last evaluation
+was clamped (which must be zero), and notes the lowest and highest iterate it saw.
+
+`make limshim` builds it (`build/limshim/limshim.osdi`) and runs the dc and sine decks at tt
+through it, outside signoff, with `sim/limshim/rundeck.tcl`: the same deck, cells, corner
+libraries and options as `signoff sim` (the header is tested against two that signoff wrote,
+`tests/fixtures/`), then the bench's own post script. It prints the figures and the shim's
+counts and fails when a run stops, a post script fails, the report is missing or an accepted
+point was clamped. `make check` runs it beside `signoff run`. Its figures stand in for the rows
+that the simulator cannot reach (pending rows whose reason starts with 'tool:'); they are not a
+sign-off. `make limshim-run BENCH=trim CORNER=ss_cold` runs any bench at any corner the same way.
 
 ## Use
 
@@ -118,7 +150,7 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `python3 -m pip install -r requirements.txt && make` | runs the main job, the dc bench at typical through `signoff sim` |
-| `bash .ci/run` | installs what it needs and runs `make check`: the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `bash .ci/run` | installs what it needs and runs `make check`: the unit tests, then `signoff run` on every configuration in `signoff/` with the shim's runs beside it (`make limshim`), and prints `signoff/pending` |
 
 `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner.
 
@@ -130,6 +162,8 @@ On a fresh machine these two commands do all the set-up:
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
 | `python/luazero/measure.py` | the measurements (sampling, sinc3 tracking, phase margin, settling, trim steps) |
 | `tests/unit/` | unit tests of the measurements; `tests/cases/` holds their hand-written inputs |
+| `tests/tcl/` | tcltest tests of the Tcl scripts (`tclsh tests/tcl/all.tcl`); `tests/fixtures/` holds run headers that signoff wrote |
+| `sim/limshim/` | the Newton-limiting shim (C) and the Tcl script that runs a deck through it |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review findings and design failures |
