@@ -15,7 +15,7 @@ all: sim
 sim:
 	signoff sim signoff/luazero.toml $(BENCH) --corner $(CORNER)
 
-test:
+test: $(LIMSHIM)
 	$(PYTHON) -m pytest -q tests/unit
 	$(TCLSH) tests/tcl/all.tcl
 

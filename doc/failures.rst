@@ -91,7 +91,9 @@ With 0.5 ns clock edges, as an on-chip clock buffer gives them, the dc deck at t
 42 clocks after reset and stops on the first step after the 43rd rising edge (16.72 us). Edges
 of 0.3 ns, a 5 ns largest step, or a reset released one clock later each stop it at 15.47 us,
 and 0.7 ns edges at 4.53 us. The sine deck at tt stopped the same way 105 clocks after reset
-(36.41 us). Up to the stop the codes and the role rotation are right.
+(36.41 us). Up to the stop the codes and the role rotation are right. After the trim DAC's
+select nets got their wire loads, the clean-clone run stopped the dc deck 38 clocks after reset
+at tt (15.47 us), 42 at ss_hot, 38 at ff_cold and at the reset release at ss_cold.
 
 Cause, shown with the Newton-limiting shim (README, "Simulator aid"): the same dc deck, with the
 same cells, options and corner libraries, run through the shim, which evaluates the kit's own

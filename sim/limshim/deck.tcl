@@ -27,10 +27,12 @@ proc deck::strip_comment {line} {
     return $line
 }
 
-# Open brackets and braces minus closed ones, outside strings.
-proc deck::depth {text} {
+# Scan text outside strings: the open brackets and braces minus closed ones at its end, and
+# the positions of the commas at depth zero.
+proc deck::outside_strings {text} {
     set quoted 0
     set d 0
+    set commas {}
     set n [string length $text]
     for {set i 0} {$i < $n} {incr i} {
         set c [string index $text $i]
@@ -46,9 +48,15 @@ proc deck::depth {text} {
             incr d
         } elseif {$c in {] \}}} {
             incr d -1
+        } elseif {$c eq "," && $d == 0} {
+            lappend commas $i
         }
     }
-    return $d
+    return [list $d $commas]
+}
+
+proc deck::depth {text} {
+    return [lindex [outside_strings $text] 0]
 }
 
 # Parse one TOML value: a string, a number, a boolean, an array or an inline table.
@@ -100,41 +108,20 @@ proc deck::value {text} {
 
 # Split the inside of an array or inline table at top-level commas.
 proc deck::split_top {text} {
-    set parts {}
-    set quoted 0
-    set d 0
-    set start 0
-    set n [string length $text]
-    for {set i 0} {$i < $n} {incr i} {
-        set c [string index $text $i]
-        if {$quoted} {
-            if {$c eq "\\"} {
-                incr i
-            } elseif {$c eq "\""} {
-                set quoted 0
-            }
-        } elseif {$c eq "\""} {
-            set quoted 1
-        } elseif {$c in {[ \{}} {
-            incr d
-        } elseif {$c in {] \}}} {
-            incr d -1
-        } elseif {$c eq "," && $d == 0} {
-            lappend parts [string range $text $start [expr {$i - 1}]]
-            set start [expr {$i + 1}]
-        }
-    }
-    set last [string trim [string range $text $start end]]
-    if {$last ne ""} {
-        lappend parts $last
-    }
     set out {}
-    foreach p $parts {
+    set start 0
+    foreach i [lindex [outside_strings $text] 1] {
+        lappend out [string range $text $start [expr {$i - 1}]]
+        set start [expr {$i + 1}]
+    }
+    lappend out [string range $text $start end]
+    set parts {}
+    foreach p $out {
         if {[string trim $p] ne ""} {
-            lappend out [string trim $p]
+            lappend parts [string trim $p]
         }
     }
-    return $out
+    return $parts
 }
 
 # Read TOML text into a list of {section dict} pairs, in order. A [[name]] array entry

@@ -162,7 +162,7 @@ On a fresh machine these two commands do all the set-up:
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
 | `python/luazero/measure.py` | the measurements (sampling, sinc3 tracking, phase margin, settling, trim steps) |
 | `tests/unit/` | unit tests of the measurements; `tests/cases/` holds their hand-written inputs |
-| `tests/tcl/` | tcltest tests of the Tcl scripts (`tclsh tests/tcl/all.tcl`); `tests/fixtures/` holds run headers that signoff wrote |
+| `tests/tcl/` | tcltest tests of the Tcl scripts and of the shim on one kit NMOS (`make test`); `tests/fixtures/` holds run headers that signoff wrote |
 | `sim/limshim/` | the Newton-limiting shim (C) and the Tcl script that runs a deck through it |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |
 | `signoff/` | the configuration, the locked limits and the pending list |
