@@ -39,14 +39,16 @@ limshim: $(LIMSHIM)
 	for bench in $(SHIM_BENCHES); do cat build/limshim/$$bench.log; done; \
 	exit $$status
 
-# the sign-off of every configuration, with the shim's benches running beside it
+# the sign-off of every configuration, with the shim's benches running beside it; signoff
+# runs at a lower priority so that the two long shim runs keep a core each (its own runs
+# are bounded by their bench minutes, the shim's runs by nothing but the CI limit)
 check: test $(LIMSHIM)
 	@mkdir -p build
 	@$(MAKE) --no-print-directory limshim > build/limshim.log 2>&1 & shim=$$!; \
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config | tee build/$$name.signoff.log || true; \
+		nice -n 10 signoff run $$config | tee build/$$name.signoff.log || true; \
 		verdict=$$(tail -n 1 build/$$name.signoff.log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

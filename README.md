@@ -111,6 +111,15 @@ rejected. The aim is 15 CPU-s a clock (`signoff/pending`, cpu_per_clock). There 
 figure per clock at ss_cold yet: the dc run at ss_cold in the last clean-clone `.ci/run`
 stopped 4 ns after the reset release, and ss_cold has not been run through the shim.
 
+A clean-clone `.ci/run` of commit 6b8aa3f (empty HOME, `../shared` beside it, 8 cores) took
+6,077 s of wall time: the specification rows 4,500 s, bound by the sine run's 75-minute
+time-out, the planted fault 58 s, and the shim's dc and sine runs 6,069 s and 6,010 s beside
+them, which set the wall time. It ended SIGNOFF FAIL on one thing: beside the shim's runs the
+trim bench's runs at tt, ss_cold and ff_cold passed their 30 minutes. The trim bench now has
+60 minutes and `signoff run` runs at a lower priority than the shim's runs; the whole `.ci/run`
+was not repeated on that revision. About 100 minutes of CI's 120 is too close: the CPU per
+clock has to come down before more corners run.
+
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
