@@ -43,9 +43,9 @@ capacitor plate and latch has a path to a defined level.
 
 Figures from the schematic (no block is drawn yet), from `signoff sim signoff/luazero.toml
 BENCH --corner CORNER` runs on a loaded 8-core machine, as printed by those runs, except the
-trim steps at ss_hot, ss_cold and ff_cold, which come from the `signoff run` of a clean-clone
-`.ci/run` of the previous revision (the trim DAC has since gained wire loads on its select
-nets), and the dc and sine figures, which come from `make limshim` runs of this
+trim steps at tt, which come from an earlier revision without the wire loads on the trim DAC's
+select nets, the trim steps at ss_hot, from the clean-clone `.ci/run` of commit 6b8aa3f, and
+the dc and sine figures, which come from `make limshim` runs of this
 revision (the same decks through the Newton-limiting shim, outside signoff, not a sign-off).
 Rows that are not listed were not measured.
 
@@ -69,7 +69,7 @@ Rows that are not listed were not measured.
 | tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.290 to 0.319 | 0.258 to 0.354 | 0.205 to 0.354 | 0.144 to 0.452 | 0.2 to 0.5 |
+| trim step, smallest to largest (mV) | 0.290 to 0.319 | 0.258 to 0.353 | 0.202 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
 | trim step over five mismatch samples (mV) | 0.272 to 0.348 | | | | 0.2 to 0.5 |
 
 The stability bench recomputes the operating point for each of its four ac runs. It used to
