@@ -192,6 +192,6 @@ Trim steps spread at ff_cold
 At ff_cold the steps between adjacent trim codes spread from 0.144 to 0.452 mV in a clean-clone
 run, where tt gave 0.290 to 0.319 mV. After the trim DAC's select nets got their wire loads
 (3 fF each, gate nets that carry no charge to the summing node) a ``signoff sim`` run at ff_cold
-read 0.284 to 0.395 mV, and ss_cold read 0.202 to 0.352 mV, 2 uV above the 0.2 mV row. The
+read 0.284 to 0.395 mV, and ss_cold read 0.202 to 0.352 mV, 1.6 uV above the 0.2 mV row. The
 cause of the earlier spread is not found; a change this small moving the step by half suggests
 a numerical effect in the bench's reading of single clocks, which the corner work must settle.
