@@ -42,7 +42,7 @@ limshim: $(LIMSHIM)
 # the sign-off of every configuration, with the shim's benches running beside it; signoff
 # runs at a lower priority so that the two long shim runs keep a core each (its own runs
 # are bounded by their bench minutes, the shim's runs by nothing but the CI limit)
-check: test $(LIMSHIM)
+check: test
 	@mkdir -p build
 	@$(MAKE) --no-print-directory limshim > build/limshim.log 2>&1 & shim=$$!; \
 	status=0; \
