@@ -150,9 +150,9 @@ Findings of the review of the first landing
    * - 13
      - About 60 CPU-s a clock, most of it in the four decisions led by a six-gate busy loop.
      - blocks the CI budget
-     - SAR logic of 510 transistors with one delay gate in the comparator loop, a five-flop
-       register that is the DAC code, a two-flop role ring; arrays and sampler on local
-       reference rails.
+     - SAR logic of 378 transistors with one delay gate in the comparator loop, a five-flop
+       register that is the DAC code, a two-flop role ring, flip-flops and latches drawn from
+       transistors; arrays and sampler on local reference rails.
      - CPU-s per clock at tt from the dc run's log, in the README.
    * - 14
      - The settle bench's 200 mV step read 219.5 mV at ff_cold.

@@ -124,6 +124,15 @@ that reads as the DAC code (decided bits, trial bit, zeros and a done marker), a
 ring and 510 transistors. The SAR arrays and the sampler drive their bottom plates from local
 reference rails, which takes the break-before-make gates out of every bit.
 
+The kit's flip-flops and latches were still 316 of those 510 transistors, and every one is a
+model instance that is evaluated at every Newton iteration. The register, the role ring and the
+output latches are now drawn from transistors (20 for a flip-flop with reset, 10 for a latch),
+which brings the logic to 378 transistors and the whole circuit to 963. A short dc run at tt
+through the shim (ramp, reset and 21 clocks, both versions at once on the machine) took 667
+CPU-s against 774 for the kit's cells, with about the same number of time points (11,378
+against 11,385). Both converted, with codes of 10 to 12 (mean 10.85 over 20 clocks) and 9 to 13
+(mean 10.95) around the ideal 10.9.
+
 Settle bench read its step 9 % high at ff_cold
 ----------------------------------------------
 

@@ -86,11 +86,11 @@ its main phase.
 
 ## Size and CPU time
 
-The whole circuit has 1,095 MOSFETs (counted from the subcircuits, standard cells flattened):
+The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells flattened):
 
 | block | MOSFETs |
 |---|---|
-| luazero_sar_logic | 510 |
+| luazero_sar_logic | 378 |
 | luazero_sar_array, three | 276 |
 | luazero_sampler | 78 |
 | luazero_trim_dac | 76 |
