@@ -41,12 +41,10 @@ capacitor plate and latch has a path to a defined level.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from `signoff sim signoff/luazero.toml
-BENCH --corner CORNER` runs on a loaded 8-core machine, as printed by those runs, except the
-trim steps at tt, which come from an earlier revision without the wire loads on the trim DAC's
-select nets, the trim steps at ss_hot, from the clean-clone `.ci/run` of commit 6b8aa3f, and
-the dc and sine figures, which come from `make limshim` runs of this
-revision (the same decks through the Newton-limiting shim, outside signoff, not a sign-off).
+Figures from the schematic (no block is drawn yet), all from the clean-clone `.ci/run` of
+commit cbcc90e: the sign-off runs of `signoff run` as their benches printed them, and the dc
+and sine figures from the `make limshim` runs beside it (the same decks through the
+Newton-limiting shim, outside signoff, not a sign-off).
 Rows that are not listed were not measured.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
@@ -54,8 +52,8 @@ Rows that are not listed were not measured.
 | dc_accuracy, +0.3 V in, through the shim (% FS) | 0.385 | | | | at most 0.5 |
 | mean output, 128 clocks (mV) | 297.69 | | | | 300 ideal |
 | startup, through the shim (clocks) | 0 | | | | at most 64 |
-| sine_tracking, through the shim (% FS) | 0.090 | | | | at most 0.5 |
-| power, through the shim (uW) | 181 | | | | at most 300 |
+| sine_tracking, through the shim (% FS) | 0.093 | | | | at most 0.5 |
+| power, through the shim (uW) | 180 | | | | at most 300 |
 | differential output at reset release (mV) | 0.0 | | | | |
 | output common mode at reset release (V) | 0.6002 | | | | |
 | longest SAR conversion (ns) | 10.01 | | | | |
@@ -69,8 +67,8 @@ Rows that are not listed were not measured.
 | tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.290 to 0.319 | 0.258 to 0.353 | 0.202 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
-| trim step over five mismatch samples (mV) | 0.272 to 0.348 | | | | 0.2 to 0.5 |
+| trim step, smallest to largest (mV) | 0.291 to 0.314 | 0.258 to 0.353 | 0.202 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
+| trim step over five mismatch samples (mV) | 0.272 to 0.342 | | | | 0.2 to 0.5 |
 
 The stability bench recomputes the operating point for each of its four ac runs. It used to
 fall back to a transient operating point at tt and ss_cold, with the loop-break inductors open,
@@ -101,24 +99,25 @@ The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells 
 | top-level reset and clock gates | 10 |
 | luazero_bias | 9 |
 
-The dc deck at tt through the shim (`make limshim`, schematic) took 4,651 CPU-s of analysis
-for the 2 us supply ramp, the reset and 145 clocks, about 32 CPU-s a clock, with three other
-ngspice jobs on the 8-core machine; the sine deck took 4,663 CPU-s. A short scratch run of the
-same deck (the ramp, reset and 13 clocks, `rusage all`) spent 92 % of its analysis time loading
-the matrix, most of it device evaluation: 1,095 PSP103 evaluations an iteration at about 9 us each, about 10 ms
-an iteration, 4.7 iterations an accepted-or-rejected time point, and 26 % of its time points
-rejected. The aim is 15 CPU-s a clock (`signoff/pending`, cpu_per_clock). There is no CPU-s
-figure per clock at ss_cold yet: the dc run at ss_cold in the last clean-clone `.ci/run`
-stopped 4 ns after the reset release, and ss_cold has not been run through the shim.
+The dc deck at tt through the shim (`make limshim`, schematic) took 3,596 CPU-s of analysis
+in the `.ci/run` of commit cbcc90e for the 2 us supply ramp, the reset and 145 clocks, about 25
+CPU-s a clock, with the sign-off runs filling the other cores of the 8-core machine. The sine
+deck took 3,537 CPU-s. Each iteration evaluates the model of every MOSFET, so the cost follows
+the MOSFET count and the number of iterations. A short scratch run (the ramp, reset and 21
+clocks, `rusage all`) spent 92 % of its analysis time loading the matrix, at 4.5 iterations an
+accepted-or-rejected time point and 27 % of the time points rejected. A run of 8 clocks after
+reset gave 389 accepted time points a clock. About 200 of them fall in the 10 ns after the
+rising clock edge, where the SAR converts and the phases change, 75 in the settling tail behind
+it and 76 at the falling clock edge. The kit's flip-flops and latches in the SAR logic took 16
+% more CPU time over the same 21 clocks. The aim is 15 CPU-s a clock (`signoff/pending`,
+cpu_per_clock). There is no CPU-s figure per clock at ss_cold yet: ss_cold has not been run
+through the shim.
 
-A clean-clone `.ci/run` of commit 6b8aa3f (empty HOME, `../shared` beside it, 8 cores) took
-6,077 s of wall time: the specification rows 4,500 s, bound by the sine run's 75-minute
-time-out, the planted fault 58 s, and the shim's dc and sine runs 6,069 s and 6,010 s beside
-them, which set the wall time. It ended SIGNOFF FAIL on one thing: beside the shim's runs the
-trim bench's runs at tt, ss_cold and ff_cold passed their 30 minutes. The trim bench now has
-60 minutes and `signoff run` runs at a lower priority than the shim's runs; the whole `.ci/run`
-was not repeated on that revision. About 100 minutes of CI's 120 is too close: the CPU per
-clock has to come down before more corners run.
+A clean-clone `.ci/run` of commit cbcc90e (empty HOME, `../shared` beside it, 8 cores) took
+3,606 s of wall time and ended SIGNOFF OPEN. The specification rows took 2,440 s, the planted
+fault 43 s and the unit tests a few seconds, with the shim's dc and sine runs (3,600 s and
+3,541 s) beside them, which set the wall time. The whole circuit at every corner through the
+shim would add six runs of about an hour each.
 
 ## Tools
 
