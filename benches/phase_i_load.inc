@@ -12,7 +12,7 @@ xarr2 cinp cinn outp outn sump sumn zero zero zero zero zero zero zero zero zero
 xbias ibias vcmi vbcomp vbp vbnc vdd 0 luazero_bias
 xdecap vdd vdig vrefp vrefn vcm 0 luazero_decap
 vzero zero 0 0
-vt6 trim6 0 {vdig}
+vt6 trim6 vdig 0
 vt5 trim5 0 0
 vt4 trim4 0 0
 vt3 trim3 0 0

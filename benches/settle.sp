@@ -21,7 +21,7 @@ vin0 in0 0 pwl(0 0 {tramp} 0.478)
 rip ip0 vinp 500
 rin in0 vinn 500
 vcal cal_short 0 0
-vy3 y3 0 {vdig}
+vy3 y3 vdig 0
 vy2 y2 0 0
 vy1 y1 0 0
 vy0 y0 0 0
@@ -29,7 +29,7 @@ vy0 y0 0 0
 * clock and reset; reset falls in the S phase before the measured I phase
 vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdig} {trel} {vdig} {trel + 1n} 0)
+vrst rst0 0 pwl(0 0 {tramp} {vdig} {trel} {vdig} {trel + 1n} 0)
 vrstb rstb0 0 pwl(0 0 {trel} 0 {trel + 1n} {vdig})
 rrst rst0 rst 1k
 crst rst 0 50f

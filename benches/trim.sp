@@ -17,7 +17,7 @@ ibias bsup ibias pwl(0 0 {tramp} 10u)
 * inputs shorted to the common mode, calibration short on
 rip cm0 vinp 500
 rin cm0 vinn 500
-vcal cal_short 0 {vdig}
+vcal cal_short vdig 0
 
 * clock; clock n rises at tclk/2 + n*tclk
 vclk clk0 0 pulse(0 {vdig} {4.5*tclk} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
@@ -49,7 +49,7 @@ ct0 trim0 0 20f
 xclk clk phs phsb phse phseb phi phib phie phieb vdig 0 luazero_clockgen
 
 * sampler with y at code 8, bootstrapped inputs, trim DAC
-vy3 y3 0 {vdig}
+vy3 y3 vdig 0
 vy2 y2 0 0
 vy1 y1 0 0
 vy0 y0 0 0

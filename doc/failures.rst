@@ -205,15 +205,18 @@ read 0.284 to 0.395 mV, and ss_cold read 0.202 to 0.352 mV, 1.6 uV above the 0.2
 cause of the earlier spread is not found; a change this small moving the step by half suggests
 a numerical effect in the bench's reading of single clocks, which the corner work must settle.
 
-Settle and trim benches start from a fallback operating point
--------------------------------------------------------------
+Settle and trim benches started from a fallback operating point
+---------------------------------------------------------------
 
 In the clean-clone run of commit cbcc90e the operating point at time zero failed at ff_cold and
 ss_cold for the settle bench and at ss_cold for the trim bench, and ngspice fell back to a
 transient operating point (signoff notes it for both benches). At time zero the supplies of
-these benches are at 0 V while some of their logic sources (the held code y = 1000, the reset
-and, in the settle bench, trim6) already sit at vdig, so gate inputs stand above a dead supply.
-Every figure of both benches is read after the 1 us supply ramp and at least one reset clock,
-which sets every plate and latch, but the starting point must still be made unique. The fix,
-ramping those sources with the supplies, is not made yet. It needs the trim bench rerun at every
-corner, because its steps at ss_cold are 1.6 uV above their row.
+these benches were at 0 V while some of their logic sources (the held code y = 1000, the reset,
+the calibration short and trim6) already sat at vdig, so gate inputs stood above a dead supply.
+Those sources now follow the supply: the fixed levels hang from the vdig source and the reset
+rises with the supply ramp. With the change the operating points of the settle bench at ff_cold
+and ss_cold and of the trim bench at ss_cold converge without gmin or source stepping
+(``signoff sim`` runs). The settle figures moved by less than 0.03 ns and 5 uV, and the smallest
+trim step at ss_cold from 0.2016 to 0.2034 mV. The dc and sine decks still hold trim6 on its own
+source from time zero. Their operating points converged without a fallback, and any change to
+those decks moves their stops.
