@@ -42,9 +42,10 @@ capacitor plate and latch has a path to a defined level.
 ## Results
 
 Figures from the schematic (no block is drawn yet), all from the clean-clone `.ci/run` of
-commit cbcc90e: the sign-off runs of `signoff run` as their benches printed them, and the dc
+commit 14a101f: the sign-off runs of `signoff run` as their benches printed them, and the dc
 and sine figures from the `make limshim` runs beside it (the same decks through the
-Newton-limiting shim, outside signoff, not a sign-off).
+Newton-limiting shim, outside signoff, not a sign-off). The run of commit cbcc90e, whose dc and
+sine decks and cells are the same, printed the same dc and sine figures.
 Rows that are not listed were not measured.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
@@ -67,7 +68,7 @@ Rows that are not listed were not measured.
 | tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.291 to 0.314 | 0.258 to 0.353 | 0.202 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
+| trim step, smallest to largest (mV) | 0.291 to 0.314 | 0.258 to 0.353 | 0.203 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
 | trim step over five mismatch samples (mV) | 0.272 to 0.342 | | | | 0.2 to 0.5 |
 
 The stability bench recomputes the operating point for each of its four ac runs. It used to
@@ -102,7 +103,8 @@ The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells 
 The dc deck at tt through the shim (`make limshim`, schematic) took 3,596 CPU-s of analysis
 in the `.ci/run` of commit cbcc90e for the 2 us supply ramp, the reset and 145 clocks, about 25
 CPU-s a clock, with the sign-off runs filling the other cores of the 8-core machine. The sine
-deck took 3,537 CPU-s. Each iteration evaluates the model of every MOSFET, so the cost follows
+deck took 3,537 CPU-s. In the run of commit 14a101f, with one more ngspice job on the machine
+for its first 40 minutes, the same decks took 3,882 and 3,908 CPU-s. Each iteration evaluates the model of every MOSFET, so the cost follows
 the MOSFET count and the number of iterations. A short scratch run (the ramp, reset and 21
 clocks, `rusage all`) spent 92 % of its analysis time loading the matrix, at 4.5 iterations an
 accepted-or-rejected time point and 27 % of the time points rejected. A run of 8 clocks after
@@ -113,10 +115,11 @@ it and 76 at the falling clock edge. The kit's flip-flops and latches in the SAR
 cpu_per_clock). There is no CPU-s figure per clock at ss_cold yet: ss_cold has not been run
 through the shim.
 
-A clean-clone `.ci/run` of commit cbcc90e (empty HOME, `../shared` beside it, 8 cores) took
-3,606 s of wall time and ended SIGNOFF OPEN. The specification rows took 2,440 s, the planted
-fault 43 s and the unit tests a few seconds, with the shim's dc and sine runs (3,600 s and
-3,541 s) beside them, which set the wall time. The whole circuit at every corner through the
+A clean-clone `.ci/run` of commit 14a101f (empty HOME, `../shared` beside it, 8 cores) took
+3,916 s of wall time and ended SIGNOFF OPEN, with exit 0. The specification rows took 2,982 s,
+the planted fault 50 s and the unit tests a few seconds, with the shim's dc and sine runs
+(3,885 s and 3,911 s) beside them, which set the wall time. One more ngspice job ran on the
+machine for the first 40 minutes. The run of commit cbcc90e took 3,606 s. The whole circuit at every corner through the
 shim would add six runs of about an hour each.
 
 ## Tools
