@@ -127,10 +127,10 @@ reference rails, which takes the break-before-make gates out of every bit.
 The kit's flip-flops and latches were still 316 of those 510 transistors, and every one is a
 model instance that is evaluated at every Newton iteration. The register, the role ring and the
 output latches are now drawn from transistors (20 for a flip-flop with reset, 10 for a latch),
-which brings the logic to 378 transistors and the whole circuit to 963. A short dc run at tt
-through the shim (ramp, reset and 21 clocks, both versions at once on the machine) took 667
-CPU-s against 774 for the kit's cells, with about the same number of time points (11,378
-against 11,385). Both converted, with codes of 10 to 12 (mean 10.85 over 20 clocks) and 9 to 13
+which brings the logic to 378 transistors and the whole circuit to 963. A short scratch dc run
+of the schematic at tt through the shim (ramp, reset and 21 clocks, both versions at once on
+the machine) took 667 CPU-s against 774 for the kit's cells, with about the same number of time
+points (11,378 against 11,385). Both converted, with codes of 10 to 12 (mean 10.85 over 20 clocks) and 9 to 13
 (mean 10.95) around the ideal 10.9.
 
 Settle bench read its step 9 % high at ff_cold
@@ -216,7 +216,7 @@ the calibration short and trim6) already sat at vdig, so gate inputs stood above
 Those sources now follow the supply: the fixed levels hang from the vdig source and the reset
 rises with the supply ramp. With the change the operating points of the settle bench at ff_cold
 and ss_cold and of the trim bench at ss_cold converge without gmin or source stepping
-(``signoff sim`` runs). The settle figures moved by less than 0.03 ns and 5 uV, and the smallest
+(``signoff sim`` runs of the schematic). The settle figures moved by less than 0.03 ns and 5 uV, and the smallest
 trim step at ss_cold from 0.2016 to 0.2034 mV. The dc and sine decks still hold trim6 on its own
 source from time zero. Their operating points converged without a fallback, and any change to
 those decks moves their stops.

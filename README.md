@@ -101,26 +101,32 @@ The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells 
 | luazero_bias | 9 |
 
 The dc deck at tt through the shim (`make limshim`, schematic) took 3,596 CPU-s of analysis
-in the `.ci/run` of commit cbcc90e for the 2 us supply ramp, the reset and 145 clocks, about 25
-CPU-s a clock, with the sign-off runs filling the other cores of the 8-core machine. The sine
-deck took 3,537 CPU-s. In the run of commit 14a101f, with one more ngspice job on the machine
-for its first 40 minutes, the same decks took 3,882 and 3,908 CPU-s. Each iteration evaluates the model of every MOSFET, so the cost follows
-the MOSFET count and the number of iterations. A short scratch run (the ramp, reset and 21
-clocks, `rusage all`) spent 92 % of its analysis time loading the matrix, at 4.5 iterations an
-accepted-or-rejected time point and 27 % of the time points rejected. A run of 8 clocks after
-reset gave 389 accepted time points a clock. About 200 of them fall in the 10 ns after the
-rising clock edge, where the SAR converts and the phases change, 75 in the settling tail behind
-it and 76 at the falling clock edge. The kit's flip-flops and latches in the SAR logic took 16
-% more CPU time over the same 21 clocks. The aim is 15 CPU-s a clock (`signoff/pending`,
-cpu_per_clock). There is no CPU-s figure per clock at ss_cold yet: ss_cold has not been run
-through the shim.
+in the `.ci/run` of commit cbcc90e for the 2 us supply ramp, the reset and 145 clocks. That is
+about 25 CPU-s a clock with the ramp and reset counted in, while the sign-off runs filled the
+other cores of the 8-core machine. The sine deck took 3,537 CPU-s. In the run of commit 14a101f,
+with one more ngspice job on the machine for its first 40 minutes, the same decks took 3,882 and
+3,908 CPU-s.
+
+At ss_cold two scratch runs of the same dc deck through the shim (schematic, the cells of
+14a101f, both at once on an otherwise idle machine) ran 4 and 20 clocks after reset and took
+205.7 and 654.5 CPU-s by their logs, so 28 CPU-s a clock. Both converted (codes 8 to 13 around
+the ideal 10.9) with no accepted time point clamped.
+
+Each iteration evaluates the model of every MOSFET, so the cost follows the MOSFET count and the
+number of iterations. A short scratch run at tt (the ramp, reset and 21 clocks, `rusage all`)
+spent 92 % of its analysis time loading the matrix, at 4.5 iterations an accepted-or-rejected
+time point and 27 % of the time points rejected. A run of 8 clocks after reset gave 389 accepted
+time points a clock. About 200 of them fall in the 10 ns after the rising clock edge, where the
+SAR converts and the phases change, 75 in the settling tail behind it and 76 at the falling
+clock edge. With the kit's flip-flops and latches in the SAR logic the same 21 clocks took 16 %
+more CPU time. The aim is 15 CPU-s a clock (`signoff/pending`, cpu_per_clock).
 
 A clean-clone `.ci/run` of commit 14a101f (empty HOME, `../shared` beside it, 8 cores) took
 3,916 s of wall time and ended SIGNOFF OPEN, with exit 0. The specification rows took 2,982 s,
 the planted fault 50 s and the unit tests a few seconds, with the shim's dc and sine runs
 (3,885 s and 3,911 s) beside them, which set the wall time. One more ngspice job ran on the
-machine for the first 40 minutes. The run of commit cbcc90e took 3,606 s. The whole circuit at every corner through the
-shim would add six runs of about an hour each.
+machine for the first 40 minutes. The run of commit cbcc90e took 3,606 s. The whole circuit at
+every corner through the shim would add six runs of about an hour each.
 
 ## Tools
 
