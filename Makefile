@@ -5,10 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= dc
 CORNER ?= tt
 # benches run through the Newton-limiting shim, at typical (README, "Simulator aid")
-SHIM_BENCHES ?= dc sine
+SHIM_BENCHES ?= dc sine quantizer
 LIMSHIM := build/limshim/limshim.osdi
+# the dc deck at the other locked corners, and the benches run at the crossed corners
+SHIM_CORNERS ?= ss_hot ss_cold ff_cold
+CROSSED_BENCHES ?= stability settle clockgen swing quantizer trim
+CROSSED_CORNERS ?= $(shell $(TCLSH) sim/limshim/rundeck.tcl --crossed)
+CROSSED_JOBS ?= 6
 
-.PHONY: all sim test check limshim limshim-run clean
+.PHONY: all sim test check limshim limshim-run limshim-corners crossed clean
 
 all: sim
 
@@ -37,6 +42,39 @@ limshim: $(LIMSHIM)
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(SHIM_BENCHES); do cat build/limshim/$$bench.log; done; \
+	exit $$status
+
+# the dc deck at the other locked corners, one process each, all of them run even if one fails
+limshim-corners: $(LIMSHIM)
+	@status=0; pids=""; \
+	for corner in $(SHIM_CORNERS); do \
+		$(TCLSH) sim/limshim/rundeck.tcl dc $$corner > build/limshim/dc.$$corner.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SHIM_CORNERS); do cat build/limshim/dc.$$corner.log; done; \
+	exit $$status
+
+# every crossed bench at every crossed corner, outside CI, CROSSED_JOBS at a time; the
+# trim bench alone takes 20 CPU-minutes or more a corner
+crossed: $(LIMSHIM)
+	@test -n "$(CROSSED_CORNERS)" || { echo "crossed: no crossed corners read"; exit 1; }
+	@mkdir -p build/limshim/crossed; rm -f build/limshim/crossed/*.log build/limshim/crossed/*.status
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		echo $$bench $$corner; \
+	done; done | xargs -P $(CROSSED_JOBS) -L 1 sh -c \
+		'$(TCLSH) sim/limshim/rundeck.tcl "$$0" "$$1" > build/limshim/crossed/$$0.$$1.log 2>&1; \
+		echo $$? > build/limshim/crossed/$$0.$$1.status' || true
+	@status=0; table=""; \
+	echo "== crossed corners through the Newton-limiting shim (not a sign-off)"; \
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		run=build/limshim/crossed/$$bench.$$corner; \
+		cat $$run.log 2>/dev/null || echo "limshim: $$bench at $$corner left no log"; \
+		code=$$(cat $$run.status 2>/dev/null); \
+		if [ "$$code" = 0 ]; then result=pass; else result="FAIL (exit $${code:-none})"; status=1; fi; \
+		table="$$table$$(printf '%-12s %-12s %s' $$bench $$corner "$$result")\n"; \
+	done; done; \
+	echo "== summary"; printf "$$table"; \
 	exit $$status
 
 # the sign-off of every configuration, with the shim's benches running beside it; signoff

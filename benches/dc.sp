@@ -45,7 +45,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n cal_short trim6 trim5 trim4 trim3
 + code3 code2 code1 code0 vdd vdig 0 luazero
 
 .save v(code3) v(code2) v(code1) v(code0) v(clk) v(rst_n) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
-+ v(xdut.outp) v(xdut.outn)
++ v(xdut.phi) v(xdut.outp) v(xdut.outn)
 .control
 tran 1n $&tstop 0 10n
 rusage time
@@ -57,10 +57,10 @@ let reset_out_diff_mv = (reset_outp - reset_outn)*1e3
 let reset_out_cm_v = (reset_outp + reset_outn)/2
 print reset_out_diff_mv reset_out_cm_v
 
-linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
+linearize v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done) v(xdut.phi) v(xdut.outp) v(xdut.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done)
+wrdata dc.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done) v(xdut.phi) v(xdut.outp) v(xdut.outn)
 .endc
 .csparam tstop={tstop}
 .csparam trel={trel}

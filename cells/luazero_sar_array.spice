@@ -29,8 +29,13 @@ cpar_railn railn vss 10f
 * local reference rails
 * Both rails open while the array tracks, and every bit is forced to 1 then, so each gp sits
 * on railp and each gn on railn and the two outputs never meet through the rails.
-xmrlp railp trk vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ in series with every group, half the msb switch resistance
-xmrln railn trkb vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2  $ in series with every group, half the msb switch resistance
+* railp is two pmos in series: trk opens it at once when tracking starts, and trkd, an
+* inverter behind trkb, closes it only after the pmos halves of the track switches are off.
+xmrlp railp trk rlp vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ two in series keep half the msb switch resistance
+xmrlq rlp trkd vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xmrln railn trkb vrefn vss sg13_lv_nmos w=18u l=0.13u ng=6  $ in series with every group, half the msb switch resistance; 3x with the nmos ref switches
+xtrkd trkd trkb vdig vss sg13g2_inv_2
+cw_trkd trkd vss 3f
 
 * bit select: code when the array holds for its swapped dump, live register otherwise
 xsel3 bn3 x c3 xn y3 trk vdig vss sg13g2_a221oi_1
@@ -69,28 +74,28 @@ xmtnn0 outn trk gn0 vss sg13_lv_nmos w=0.4u l=0.13u
 xmtnp0 outn trkb gn0 vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * bottom plates: references
-xmrpp3 gp3 bn3 railp vdd sg13_lv_pmos w=8u l=0.13u  $ ref switches settle a group within 1 ns between sar bits
-xmrpn3 gp3 bn3 railn vss sg13_lv_nmos w=3u l=0.13u
+xmrpp3 gp3 bn3 railp vdd sg13_lv_pmos w=8u l=0.13u  $ ref switches settle a group within about 2 ns at ss_cold
+xmrpn3 gp3 bn3 railn vss sg13_lv_nmos w=9u l=0.13u ng=3  $ 3x: at 3 um, with its source on vrefn, an msb step took 4 ns at ss_cold
 xmrnp3 gn3 b3 railp vdd sg13_lv_pmos w=8u l=0.13u
-xmrnn3 gn3 b3 railn vss sg13_lv_nmos w=3u l=0.13u
+xmrnn3 gn3 b3 railn vss sg13_lv_nmos w=9u l=0.13u ng=3  $ 3x, as xmrpn3
 xmrpp2 gp2 bn2 railp vdd sg13_lv_pmos w=4u l=0.13u
-xmrpn2 gp2 bn2 railn vss sg13_lv_nmos w=1.5u l=0.13u
+xmrpn2 gp2 bn2 railn vss sg13_lv_nmos w=4.5u l=0.13u ng=2  $ 3x, as xmrpn3
 xmrnp2 gn2 b2 railp vdd sg13_lv_pmos w=4u l=0.13u
-xmrnn2 gn2 b2 railn vss sg13_lv_nmos w=1.5u l=0.13u
+xmrnn2 gn2 b2 railn vss sg13_lv_nmos w=4.5u l=0.13u ng=2  $ 3x, as xmrpn3
 xmrpp1 gp1 bn1 railp vdd sg13_lv_pmos w=2u l=0.13u
-xmrpn1 gp1 bn1 railn vss sg13_lv_nmos w=0.75u l=0.13u
+xmrpn1 gp1 bn1 railn vss sg13_lv_nmos w=2.25u l=0.13u  $ 3x, as xmrpn3
 xmrnp1 gn1 b1 railp vdd sg13_lv_pmos w=2u l=0.13u
-xmrnn1 gn1 b1 railn vss sg13_lv_nmos w=0.75u l=0.13u
+xmrnn1 gn1 b1 railn vss sg13_lv_nmos w=2.25u l=0.13u  $ 3x, as xmrpn3
 xmrpp0 gp0 bn0 railp vdd sg13_lv_pmos w=1u l=0.13u
-xmrpn0 gp0 bn0 railn vss sg13_lv_nmos w=0.4u l=0.13u
+xmrpn0 gp0 bn0 railn vss sg13_lv_nmos w=1.2u l=0.13u  $ 3x, as xmrpn3
 xmrnp0 gn0 b0 railp vdd sg13_lv_pmos w=1u l=0.13u
-xmrnn0 gn0 b0 railn vss sg13_lv_nmos w=0.4u l=0.13u
+xmrnn0 gn0 b0 railn vss sg13_lv_nmos w=1.2u l=0.13u  $ 3x, as xmrpn3
 
 * top plates, all nmos because vcmi is low
 xmvp topp trke vcmi vss sg13_lv_nmos w=2u l=0.13u  $ about 1 kohm at ss_cold, 2 ns on 0.8 pf
 xmvn topn trke vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmcp topp cmp cinp vss sg13_lv_nmos w=0.5u l=0.13u  $ only the comparator and the twin array load it
-xmcn topn cmp cinn vss sg13_lv_nmos w=0.5u l=0.13u
+xmcp topp cmp cinp vss sg13_lv_nmos w=2u l=0.13u  $ 4x: at 0.5 um cin lagged the top plates by about 1 ns at ss_cold
+xmcn topn cmp cinn vss sg13_lv_nmos w=2u l=0.13u  $ 4x, as xmcp
 xmdp topp dmp sump vss sg13_lv_nmos w=2u l=0.13u  $ pole in the feedback path far above crossover
 xmdn topn dmp sumn vss sg13_lv_nmos w=2u l=0.13u
 xmsp topp dsw sumn vss sg13_lv_nmos w=2u l=0.13u

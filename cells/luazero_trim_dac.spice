@@ -81,7 +81,9 @@ xmpp5 bp5 sel5 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
 xmpn5 bp5 sel5 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
 xmnp5 bn5 selb5 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
 xmnn5 bn5 selb5 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
-xsel6 sel6 trim6 phib vdig vss sg13g2_nor2_1  $ phase next to the output, as in the nand2 cells
+* bit 6 selects the opposite rail in phase s, so it takes phi through the cell's inverting
+* input: it moves after phi has opened the series capacitors, like bits 0 to 5
+xsel6 sel6 trim6 phi vdig vss sg13g2_nor2b_1
 xselb6 selb6 sel6 vdig vss sg13g2_inv_1
 xmpp6 bp6 sel6 vrefp vdd sg13_lv_pmos w=1u l=0.13u  $ drives at most 0.23 pf, settles within a phase
 xmpn6 bp6 sel6 vrefn vss sg13_lv_nmos w=0.5u l=0.13u

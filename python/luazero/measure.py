@@ -17,17 +17,6 @@ class MeasureError(ValueError):
     pass
 
 
-class MissingDoneError(MeasureError):
-    """An S phase ended without a rising edge of done."""
-
-    def __init__(self, phase, time):
-        super().__init__(
-            f"S phase {phase} (phs rising at {time:.6g} s) has no rising edge of done before phs falls"
-        )
-        self.phase = phase
-        self.time = time
-
-
 # input checks
 
 def _vector(values, name, min_length=1):
@@ -251,15 +240,6 @@ def code_level(code):
 
 # modulator accuracy
 
-def dc_error_pct_fs(levels, ideal, fs=FULL_SCALE):
-    """|mean(levels) - ideal| in percent of fs."""
-    levels = _levels(levels, "levels")
-    fs = _positive(fs, "fs")
-    ideal = _scalar(ideal, "ideal")
-    if abs(ideal) > fs:
-        raise MeasureError(f"ideal input {ideal} V is beyond full scale {fs} V")
-    return abs(np.mean(levels) - ideal) / fs * 100
-
 
 def sinc3(x, decimation):
     """Third-order sinc (CIC) decimator with unity DC gain.
@@ -294,62 +274,6 @@ def tracking_error_pct_fs(output_levels, ideal_input, decimation, delay=1, fs=FU
     return np.sqrt(np.mean(difference ** 2)) / fs * 100
 
 
-def startup_clocks(levels, target, tolerance, window):
-    """First clock n from which every window mean lies within tolerance of target.
-
-    Windows start at k >= n and must end inside the record. A record whose last
-    window is still off target returns len(levels) + 1, a failed start-up.
-    """
-    levels = _vector(levels, "levels")
-    target = _scalar(target, "target")
-    tolerance = _positive(tolerance, "tolerance")
-    window = _integer(window, "window", minimum=1)
-    if window > levels.size:
-        raise MeasureError(f"window {window} is longer than the record ({levels.size} clocks)")
-
-    means = np.convolve(levels, np.ones(window) / window, mode="valid")
-    off_target = np.flatnonzero(np.abs(means - target) > tolerance)
-    if off_target.size == 0:
-        return 0
-    if off_target[-1] == means.size - 1:
-        return levels.size + 1
-    return int(off_target[-1]) + 1
-
-
-def window_after_startup(levels, startup, length):
-    """The length clocks of levels that follow start-up, which must fit in the record."""
-    levels = _vector(levels, "levels")
-    startup = _integer(startup, "startup", minimum=0)
-    length = _integer(length, "length", minimum=1)
-    if startup + length > levels.size:
-        raise MeasureError(
-            f"start-up at clock {startup} leaves {levels.size - startup} clocks, {length} are needed"
-        )
-    return levels[startup:startup + length]
-
-
-def rotation_errors(s0, s1, s2):
-    """Clocks whose role state is not one-hot, plus steps that are not s0 -> s1 -> s2 -> s0.
-
-    A step is judged only between two one-hot clocks, so a single bad clock is
-    counted once. The state must advance on every clock.
-    """
-    states = [_bits(values, f"s{index}") for index, values in enumerate((s0, s1, s2))]
-    lengths = {state.size for state in states}
-    if len(lengths) != 1:
-        raise MeasureError(f"role state arrays differ in length: {sorted(lengths)}")
-    if states[0].size < 2:
-        raise MeasureError("role state needs at least 2 clocks")
-
-    stacked = np.vstack(states)
-    one_hot = stacked.sum(axis=0) == 1
-    role = np.argmax(stacked, axis=0)
-
-    judged = one_hot[:-1] & one_hot[1:]
-    advanced = role[1:] == (role[:-1] + 1) % 3
-    return int(np.count_nonzero(~one_hot) + np.count_nonzero(judged & ~advanced))
-
-
 # timing
 
 def edge_times(t, v, threshold, rising=True):
@@ -369,35 +293,6 @@ def edge_times(t, v, threshold, rising=True):
         starts = np.flatnonzero(above[:-1] & ~above[1:])
     fraction = (threshold - v[starts]) / (v[starts + 1] - v[starts])
     return t[starts] + fraction * (t[starts + 1] - t[starts])
-
-
-def conversion_times(t, phs, done, vdig):
-    """Delay from each rising edge of phs to the first rising edge of done in that S phase.
-
-    Only S phases that end inside the record are measured. An S phase without
-    done raises MissingDoneError, which names the phase.
-    """
-    vdig = _positive(vdig, "vdig")
-    t, phs = _waveform(t, phs, "phs")
-    t, done = _waveform(t, done, "done")
-    threshold = vdig / 2
-
-    phs_rise = edge_times(t, phs, threshold, rising=True)
-    phs_fall = edge_times(t, phs, threshold, rising=False)
-    done_rise = edge_times(t, done, threshold, rising=True)
-
-    delays = []
-    for phase, start in enumerate(phs_rise):
-        falls = phs_fall[phs_fall > start]
-        if falls.size == 0:
-            break
-        inside = done_rise[(done_rise > start) & (done_rise < falls[0])]
-        if inside.size == 0:
-            raise MissingDoneError(phase, start)
-        delays.append(inside[0] - start)
-    if not delays:
-        raise MeasureError("no complete S phase in the record")
-    return np.array(delays)
 
 
 # loop and settling
@@ -530,79 +425,3 @@ def settling_time(t, v, t_start, tolerance=1e-3, final=None):
     fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
     settled_at = times[last] + fraction * (times[last + 1] - times[last])
     return settled_at - t_start
-
-
-# supply and trim
-
-def integrator_leak(changes, previous):
-    """Slope of the per-clock change against the level before the clock, at one held code.
-
-    With a fixed input and code, changes[k] = T + leak * previous[k]; the leak comes from
-    the opamp's finite gain. Least squares over at least three clocks.
-    """
-    changes = _vector(changes, "changes", min_length=3)
-    previous = _vector(previous, "previous", min_length=3)
-    if changes.size != previous.size:
-        raise MeasureError("changes and previous differ in length")
-    spread = previous.max() - previous.min()
-    if spread <= 1e-6 * max(1.0, np.abs(previous).max()):
-        raise MeasureError("the levels do not spread, so the leak cannot be told from the code")
-    slope, _ = np.polyfit(previous, changes, 1)
-    return float(slope)
-
-
-def trim_offsets(changes, previous, codes, leak, code_count=128):
-    """Per-clock integrator change of every trim code with the leak taken out, indexed by code.
-
-    Each code must appear exactly once: changes[k] - leak * previous[k] is its offset.
-    """
-    changes = _vector(changes, "changes")
-    previous = _vector(previous, "previous")
-    leak = _scalar(leak, "leak")
-    codes = np.asarray(codes)
-    if codes.dtype.kind not in "iu":
-        raise MeasureError("codes must be integers")
-    if not changes.size == previous.size == codes.size:
-        raise MeasureError("changes, previous and codes differ in length")
-    code_count = _integer(code_count, "code_count", minimum=2)
-    if sorted(codes.tolist()) != list(range(code_count)):
-        raise MeasureError(f"every code from 0 to {code_count - 1} must have exactly one clock")
-    offsets = np.empty(code_count)
-    offsets[codes] = changes - leak * previous
-    return offsets
-
-
-def trim_steps(offsets):
-    """(min, max) of the steps between adjacent trim codes; a negative min means non-monotonic."""
-    offsets = _vector(offsets, "offsets", min_length=2)
-    steps = np.diff(offsets)
-    return float(steps.min()), float(steps.max())
-
-
-def average_power(t, current, voltage, t0, t1):
-    """Mean of voltage * current over [t0, t1] by trapezoidal integration.
-
-    current is positive out of the supply. ngspice reports the current through a
-    supply source the other way round, so pass -i(vdd). A negative mean raises,
-    because it almost always means that sign was missed.
-    """
-    t, current = _waveform(t, current, "current")
-    if np.ndim(voltage) == 0:
-        voltage = np.full(t.size, _scalar(voltage, "voltage"))
-    else:
-        t, voltage = _waveform(t, voltage, "voltage")
-    t0 = _scalar(t0, "t0")
-    t1 = _scalar(t1, "t1")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(f"window [{t0:.6g}, {t1:.6g}] s is empty or outside the record")
-
-    power = voltage * current
-    inner = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inner], [t1]))
-    values = np.concatenate(([np.interp(t0, t, power)], power[inner], [np.interp(t1, t, power)]))
-    energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-
-    average = energy / (t1 - t0)
-    if average < 0:
-        raise MeasureError(f"average power {average:.6g} W is negative (current must be positive out of the supply)")
-    return float(average)

@@ -3,7 +3,8 @@
 # same bench and corner holds: the kit's corner libraries, the project's [spice]
 # options, the corner's temperature and supplies, the cells and the bench deck. The
 # header follows the one signoff writes at the top of its run.sp; the tests compare
-# it with two such headers kept in tests/fixtures.
+# it with two such headers kept in tests/fixtures. The figures of a run are then held to
+# the [[spec]] rows, with signoff/pending read for the rows that may stay open.
 
 namespace eval deck {}
 
@@ -237,7 +238,9 @@ proc deck::header {corner models options seed} {
     lappend lines ".lib $models/cornerRES.lib res_$res"
     lappend lines ".lib $models/cornerCAP.lib cap_$cap"
     lappend lines ".lib $models/cornerHBT.lib hbt_$hbt"
-    lappend lines ".lib $models/cornerDIO.lib dio_$process"
+    # cornerDIO.lib has tt, ss and ff only, so the crossed mos corners take the typical diodes
+    set diodes [expr {$process in {sf fs} ? "tt" : $process}]
+    lappend lines ".lib $models/cornerDIO.lib dio_$diodes"
     lappend lines ".include $models/sg13g2_bondpad.lib"
     set option ".option seed=$seed"
     if {$options ne ""} {
@@ -311,4 +314,202 @@ proc deck::log_failure {text} {
         }
     }
     return ""
+}
+
+# Every value printed as 'name = number', in order, under its name.
+proc deck::figure_values {text} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} \
+                $line -> name number]} {
+            dict lappend out $name $number
+        }
+    }
+    return $out
+}
+
+# The corner called name: from the locked corners if it is there, else from the crossed
+# ones. Returns the corner and 1 when it is a crossed one.
+proc deck::find_corner {locked crossed name} {
+    foreach sections [list $locked $crossed] flag {0 1} {
+        set found {}
+        foreach table [entries $sections corner] {
+            if {[dict exists $table name] && [dict get $table name] eq $name} {
+                lappend found $table
+            }
+        }
+        if {[llength $found] > 1} {
+            error "[llength $found] corners named '$name'"
+        }
+        if {[llength $found] == 1} {
+            return [list [lindex $found 0] $flag]
+        }
+    }
+    error "no corner named '$name', locked or crossed"
+}
+
+# The [[spec]] rows of the sections, each checked for the keys that judging reads.
+proc deck::spec_rows {sections} {
+    set rows {}
+    set names {}
+    foreach row [entries $sections spec] {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                error "a \[\[spec\]\] row lacks '$key': $row"
+            }
+        }
+        set name [dict get $row name]
+        if {$name in $names} {
+            error "two \[\[spec\]\] rows named '$name'"
+        }
+        lappend names $name
+        if {![regexp {^[^.\s]+\.[^.\s]+$} [dict get $row figure]]} {
+            error "row $name: figure '[dict get $row figure]' is not BENCH.NAME"
+        }
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![string is double -strict [dict get $row $key]]} {
+                error "row $name: $key '[dict get $row $key]' is not a number"
+            }
+        }
+        if {[dict exists $row stretch] && [dict get $row stretch] ni {true false}} {
+            error "row $name: stretch '[dict get $row stretch]' is not true or false"
+        }
+        if {[dict exists $row corners]} {
+            set corners [dict get $row corners]
+            if {[catch {llength $corners}] || [llength $corners] == 0} {
+                error "row $name: corners is not a list of names"
+            }
+            foreach corner $corners {
+                if {![regexp {^[A-Za-z0-9_]+$} $corner]} {
+                    error "row $name: corner '$corner' is not a name"
+                }
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Lines 'KEY  REASON' of a pending list, as a flat key and reason list.
+proc deck::pending_lines {text} {
+    set out {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*?)\s*$} $line -> key reason]} {
+            error "unreadable pending line $lineno: $line"
+        }
+        set parts [split $key :]
+        if {[llength $parts] > 3 || ([llength $parts] > 1 && "" in $parts)} {
+            error "unreadable pending key on line $lineno: $key"
+        }
+        lappend out $key $reason
+    }
+    return $out
+}
+
+# The reason that the pending list gives for spec row `row` of configuration `config`, or
+# "" when no line holds it. A 'tool:' reason is returned ahead of any other, so that a row
+# which stands in the list only because signoff cannot simulate it is never excused here.
+proc deck::pending_reason {pending config row} {
+    set found ""
+    foreach {key reason} $pending {
+        set parts [split $key :]
+        if {[llength $parts] < 2} {
+            continue
+        }
+        lassign $parts name check item
+        if {$check ne "spec" || ![string match $name $config]} {
+            continue
+        }
+        if {[llength $parts] == 3 && ![string match $item $row]} {
+            continue
+        }
+        if {[string match tool:* $reason]} {
+            return $reason
+        }
+        if {$found eq ""} {
+            set found $reason
+        }
+    }
+    return $found
+}
+
+proc deck::limit_text {row} {
+    set low [expr {[dict exists $row min] ? [dict get $row min] : ""}]
+    set high [expr {[dict exists $row max] ? [dict get $row max] : ""}]
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    } elseif {$low ne ""} {
+        return "at least $low"
+    } elseif {$high ne ""} {
+        return "at most $high"
+    }
+    return "none"
+}
+
+# Judge the rows that apply to one bench at one corner. values maps BENCH.NAME to every
+# value printed under it; a min is held against the lowest and a max against the highest.
+# At a crossed corner only the rows without a corners list apply. Returns one dict a row
+# (name figure value limit verdict), with verdict met, reported, stretch, MISSED or
+# "listed miss (pending)".
+proc deck::judge {rows bench values corner crossed pending config} {
+    set out {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {[lindex [split $figure .] 0] ne $bench} {
+            continue
+        }
+        if {[dict exists $row corners] && ($crossed || $corner ni [dict get $row corners])} {
+            continue
+        }
+        set name [dict get $row name]
+        set has_min [dict exists $row min]
+        set has_max [dict exists $row max]
+        if {[dict exists $values $figure] && [llength [dict get $values $figure]] > 0} {
+            set list [dict get $values $figure]
+            set low [lindex $list 0]
+            set high $low
+            foreach v $list {
+                if {$v < $low} {
+                    set low $v
+                }
+                if {$v > $high} {
+                    set high $v
+                }
+            }
+            set met [expr {!($has_min && $low < [dict get $row min])
+                && !($has_max && $high > [dict get $row max])}]
+            if {$has_min && !$has_max} {
+                set value $low
+            } elseif {$has_max && !$has_min} {
+                set value $high
+            } elseif {$low == $high} {
+                set value $low
+            } else {
+                set value "$low to $high"
+            }
+        } else {
+            set met 0
+            set value missing
+        }
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            set verdict stretch
+        } elseif {$met} {
+            set verdict [expr {$has_min || $has_max ? "met" : "reported"}]
+        } else {
+            set reason [pending_reason $pending $config $name]
+            if {$reason ne "" && ![string match tool:* $reason]} {
+                set verdict "listed miss (pending)"
+            } else {
+                set verdict MISSED
+            }
+        }
+        lappend out [dict create name $name figure $figure value $value \
+            limit [limit_text $row] verdict $verdict]
+    }
+    return $out
 }

@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
 # Runs one bench deck at one corner outside signoff, through the Newton-limiting shim
-# (build/limshim/limshim.osdi), and prints the bench's figures with the shim's counts.
-# A simulator aid, not part of the IP and not a sign-off: see README, "Simulator aid".
+# (build/limshim/limshim.osdi), prints the bench's figures with the shim's counts and holds
+# them to the [[spec]] rows. A simulator aid, not part of the IP and not a sign-off: see
+# README, "Simulator aid".
 #
 #   tclsh sim/limshim/rundeck.tcl BENCH CORNER
+#   tclsh sim/limshim/rundeck.tcl --crossed       names of the crossed corners
 #
-# Exits 1 when the simulation stops early or fails, when the post script fails, when
-# the shim's report is missing or garbled, or when an accepted time point's last
-# evaluation was clamped.
+# CORNER is a locked corner of signoff/luazero.limits.toml or, failing that, one of
+# sim/crossed_corners.toml. Exits 1 when the simulation stops early or fails, when the post
+# script fails, when the shim's report is missing or garbled, when an accepted time point's
+# last evaluation was clamped, or when a row is missed and not excused by signoff/pending.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -18,22 +21,53 @@ proc fail {message} {
     exit 1
 }
 
+proc read_toml {path} {
+    if {[catch {deck::toml_sections [deck::read_file $path]} sections]} {
+        fail "$path: $sections"
+    }
+    return $sections
+}
+
+set crossed_file [file join $root sim crossed_corners.toml]
+if {$argv eq "--crossed"} {
+    foreach corner [deck::entries [read_toml $crossed_file] corner] {
+        puts [dict get $corner name]
+    }
+    exit 0
+}
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh sim/limshim/rundeck.tcl BENCH CORNER"
+    puts stderr "usage: tclsh sim/limshim/rundeck.tcl BENCH CORNER | --crossed"
     exit 2
 }
 lassign $argv bench_name corner_name
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
-set config [deck::toml_sections [deck::read_file [file join $root signoff luazero.toml]]]
-set limits [deck::toml_sections [deck::read_file [file join $root signoff luazero.limits.toml]]]
+set config_file [file join $root signoff luazero.toml]
+set limits_file [file join $root signoff luazero.limits.toml]
+set pending_file [file join $root signoff pending]
+set config [read_toml $config_file]
+set limits [read_toml $limits_file]
+set crossed_corners [read_toml $crossed_file]
 set kit [dict get [lindex [deck::entries $limits ""] 0] kit]
 if {$kit ne "ihp-sg13g2"} {
     fail "the shim wraps the PSP103 of ihp-sg13g2, not $kit"
 }
-set bench [deck::named $config bench $bench_name]
-set corner [deck::named $limits corner $corner_name]
+set top [lindex [deck::entries $config ""] 0]
+set config_name [expr {[dict exists $top name] ? [dict get $top name] : "luazero"}]
+if {[catch {
+    set rows [deck::spec_rows [concat $limits $config]]
+    set pending [deck::pending_lines [deck::read_file $pending_file]]
+} message]} {
+    fail "rows: $message"
+}
+if {[catch {deck::named $config bench $bench_name} bench]} {
+    fail "no bench '$bench_name' in $config_file: $bench"
+}
+if {[catch {deck::find_corner $limits $crossed_corners $corner_name} found]} {
+    fail $found
+}
+lassign $found corner crossed
 set spice [lindex [deck::entries $config spice] 0]
 set options [expr {[dict exists $spice options] ? [dict get $spice options] : ""}]
 set library [lindex [deck::entries $config library] 0]
@@ -67,7 +101,9 @@ set f [open [file join $dir cells.spice] w]
 puts $f [join $cells \n]
 close $f
 
-set header [deck::header $corner $models $options 1]
+if {[catch {deck::header $corner $models $options 1} header]} {
+    fail "corner $corner_name: $header"
+}
 lappend header ".include cells.spice"
 set f [open [file join $dir run.sp] w]
 puts $f [join $header \n]
@@ -98,9 +134,11 @@ if {$problem ne ""} {
 if {![file exists $env(LIMSHIM_REPORT)]} {
     fail "the shim wrote no report"
 }
-set counts [deck::shim_report [deck::read_file $env(LIMSHIM_REPORT)]]
+if {[catch {deck::shim_report [deck::read_file $env(LIMSHIM_REPORT)]} counts]} {
+    fail "$bench_name at $corner_name: $counts"
+}
 
-set figures [deck::figures $log]
+set values [deck::figure_values $log]
 if {[dict exists $bench post]} {
     set env(SIGNOFF_DIR) $dir
     set env(SIGNOFF_CORNER) $corner_name
@@ -119,15 +157,21 @@ if {[dict exists $bench post]} {
     set f [open [file join $dir post.log] w]
     puts $f $out
     close $f
-    set figures [dict merge $figures [deck::figures $out]]
+    # a name that the post script prints replaces the same name from the run log
+    set values [dict merge $values [deck::figure_values $out]]
 }
 
-puts "limshim $bench_name at $corner_name (schematic, through the Newton-limiting shim)"
-dict for {name value} $figures {
+set kind [expr {$crossed ? "crossed corner" : "locked corner"}]
+puts "limshim $bench_name at $corner_name ($kind, schematic, through the Newton-limiting shim)"
+set figures {}
+dict for {name list} $values {
     if {[string match limshim_* $name]} {
         continue
     }
-    puts [format "  %s.%s = %s" $bench_name $name $value]
+    foreach value $list {
+        puts [format "  %s.%s = %s" $bench_name $name $value]
+    }
+    dict set figures $bench_name.$name $list
 }
 dict for {name value} $counts {
     puts [format "  %s = %s" $name $value]
@@ -136,6 +180,22 @@ puts [format "  wall_s = %.0f" $wall]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> cpu]} {
     puts [format "  analysis_cpu_s = %s" $cpu]
 }
+
+set failures {}
+set judged [deck::judge $rows $bench_name $figures $corner_name $crossed $pending $config_name]
+if {[llength $judged] == 0} {
+    puts "  no row applies to $bench_name at $corner_name"
+}
+foreach row $judged {
+    puts [format "  row %-24s %-26s %-16s %-16s %s" [dict get $row name] [dict get $row figure] \
+        [dict get $row value] [dict get $row limit] [dict get $row verdict]]
+    if {[dict get $row verdict] eq "MISSED"} {
+        lappend failures "row [dict get $row name] missed"
+    }
+}
 if {[dict get $counts limshim_accepted_clamped] != 0} {
-    fail "$bench_name at $corner_name: [dict get $counts limshim_accepted_clamped] accepted time points were clamped"
+    lappend failures "[dict get $counts limshim_accepted_clamped] accepted time points were clamped"
+}
+if {[llength $failures] > 0} {
+    fail "$bench_name at $corner_name: [join $failures {, }]"
 }

@@ -89,6 +89,28 @@ test header-4 {a corner without a temperature fails} -body {
     deck::header [dict create name x process tt vdd 1.2] $models "" 1
 } -returnCodes error -match glob -result {corner lacks 'temp'}
 
+test header-5 {sf and fs take their own mos sections and the typical diodes} -body {
+    set out {}
+    foreach process {sf fs} {
+        set lines [deck::header [dict create name x process $process vdd 1.2 temp 27] $models "" 1]
+        lappend out [lindex $lines 1] [lindex $lines 6]
+    }
+    string map [list $models/ ""] [join $out \n]
+} -result {.lib cornerMOSlv.lib mos_sf
+.lib cornerDIO.lib dio_tt
+.lib cornerMOSlv.lib mos_fs
+.lib cornerDIO.lib dio_tt}
+
+test header-6 {ss and ff keep their own diodes} -body {
+    set out {}
+    foreach process {ss ff} {
+        lappend out [lindex [deck::header [dict create name x process $process vdd 1.2 temp 27] \
+            $models "" 1] 6]
+    }
+    string map [list $models/ ""] [join $out \n]
+} -result {.lib cornerDIO.lib dio_ss
+.lib cornerDIO.lib dio_ff}
+
 test figures-1 {figures of a log, signs and exponents kept} -body {
     deck::figures "power_uw            =  2.5e+02\nreset_out_diff_mv = -1.5\nnode 3.0\nTotal analysis time (seconds) = 12"
 } -result {power_uw 2.5e+02 reset_out_diff_mv -1.5}
@@ -96,6 +118,10 @@ test figures-1 {figures of a log, signs and exponents kept} -body {
 test figures-2 {a failed measurement gives no figure} -body {
     deck::figures "power_uw            =   failed"
 } -result {}
+
+test figures-3 {every value under a name is kept, in order} -body {
+    deck::figure_values "step_min_mv = 0.31\nstep_max_mv = 0.4\nstep_min_mv = 0.19\nstep_min_mv = failed"
+} -result {step_min_mv {0.31 0.19} step_max_mv 0.4}
 
 set report "limshim_window_v = -1.5 2.7
 limshim_evaluations = 1000

@@ -5,29 +5,19 @@ import pytest
 
 from luazero.measure import (
     MeasureError,
-    MissingDoneError,
-    average_power,
     check_operating_points,
     code_level,
     codes,
-    conversion_times,
-    dc_error_pct_fs,
     edge_times,
     gain_db,
     logic_level,
     middlebrook,
     phase_margin,
     read_wrdata,
-    rotation_errors,
     sample,
     settling_time,
     sinc3,
-    startup_clocks,
     tracking_error_pct_fs,
-    integrator_leak,
-    trim_offsets,
-    trim_steps,
-    window_after_startup,
 )
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -152,23 +142,6 @@ def test_code_level_out_of_range_raises(code):
 
 # modulator accuracy
 
-def test_dc_error():
-    levels = [0.044, -0.044, 0.132]
-    assert dc_error_pct_fs(levels, 0.038) == pytest.approx(1.0)
-    assert dc_error_pct_fs(levels, -0.038) == pytest.approx(82 / 6)
-    assert dc_error_pct_fs(levels, 0.038, fs=0.3) == pytest.approx(2.0)
-
-
-@pytest.mark.parametrize("levels, ideal", [
-    ([], 0.0),
-    ([3, 12], 0.0),
-    ([0.0, np.nan], 0.0),
-    ([0.0, 0.1], 0.7),
-])
-def test_dc_error_garbled_raises(levels, ideal):
-    with pytest.raises(MeasureError):
-        dc_error_pct_fs(levels, ideal)
-
 
 def test_sinc3_dc_and_ramp():
     np.testing.assert_allclose(sinc3(np.full(40, 0.37), 4), np.full(8, 0.37), rtol=1e-12)
@@ -239,84 +212,6 @@ def test_tracking_error_garbled_raises(output, delay):
         tracking_error_pct_fs(output, _ramp_input(), 8, delay=delay)
 
 
-# start-up and role rotation
-
-def test_startup_clocks_window_arithmetic():
-    levels = np.concatenate((np.full(10, 0.5), np.zeros(30)))
-    assert startup_clocks(levels, 0.0, 0.05, 4) == 10
-    # a window with one of four clocks at 0.5 averages 0.125
-    assert startup_clocks(levels, 0.0, 0.13, 4) == 9
-    assert startup_clocks(np.zeros(40), 0.0, 0.05, 4) == 0
-
-
-def test_startup_clocks_takes_the_last_excursion():
-    early = np.zeros(40)
-    early[3:5] = 0.5
-    late = np.zeros(40)
-    late[20:22] = 0.5
-    assert startup_clocks(early, 0.0, 0.05, 4) == 5
-    assert startup_clocks(late, 0.0, 0.05, 4) == 22
-
-
-def test_startup_clocks_never_settles():
-    levels = np.zeros(40)
-    levels[-1] = 0.5
-    assert startup_clocks(levels, 0.0, 0.05, 4) == 41
-    assert startup_clocks(np.zeros(40), 0.3, 0.05, 4) == 41
-
-
-def test_window_after_startup_starts_at_the_startup_clock():
-    levels = np.arange(20.0)
-    assert np.array_equal(window_after_startup(levels, 3, 5), [3, 4, 5, 6, 7])
-    assert np.array_equal(window_after_startup(levels, 0, 20), levels)
-    assert np.array_equal(window_after_startup(levels, 15, 5), [15, 16, 17, 18, 19])
-
-
-@pytest.mark.parametrize("startup, length", [(16, 5), (21, 1), (-1, 4), (2, 0), (2.5, 4)])
-def test_window_after_startup_that_does_not_fit_raises(startup, length):
-    with pytest.raises(MeasureError):
-        window_after_startup(np.arange(20.0), startup, length)
-
-
-@pytest.mark.parametrize("levels, tolerance, window", [
-    (np.zeros(3), 0.05, 4),
-    (np.zeros(40), 0.05, 0),
-    (np.zeros(40), 0.0, 4),
-    ([0.0, np.nan, 0.0, 0.0, 0.0], 0.05, 2),
-])
-def test_startup_clocks_bad_arguments_raise(levels, tolerance, window):
-    with pytest.raises(MeasureError):
-        startup_clocks(levels, 0.0, tolerance, window)
-
-
-def _one_hot(roles):
-    states = np.zeros((3, len(roles)), dtype=int)
-    for clock, role in enumerate(roles):
-        if role is not None:
-            states[role, clock] = 1
-    return states
-
-
-def test_rotation_errors():
-    assert rotation_errors(*_one_hot([0, 1, 2, 0, 1, 2, 0])) == 0
-    assert rotation_errors(*_one_hot([1, 2, 0, 1])) == 0
-    assert rotation_errors(*_one_hot([0, 2, 1, 0, 2, 1])) == 5
-    assert rotation_errors(*_one_hot([0, 1, 1, 2, 0])) == 1
-    assert rotation_errors(*_one_hot([0, 1, None, 0, 1])) == 1
-
-
-def test_rotation_errors_two_hot():
-    s0, s1, s2 = _one_hot([0, 1, 2, 0])
-    s0[1] = 1
-    assert rotation_errors(s0, s1, s2) == 1
-
-
-@pytest.mark.parametrize("s0", [[1, 0, 2], [1, 0], [1.0, 0.0, np.nan], [0.9, 0, 0]])
-def test_rotation_errors_garbled_raises(s0):
-    with pytest.raises(MeasureError):
-        rotation_errors(s0, [0, 1, 0], [0, 0, 1])
-
-
 # timing
 
 def test_edge_times():
@@ -337,60 +232,6 @@ def test_edge_times_several():
 def test_edge_times_garbled_raises(threshold, rising):
     with pytest.raises(MeasureError):
         edge_times([0.0, 1.0], [0.0, 1.0], threshold, rising)
-
-
-def _pwl(t, points):
-    times, values = zip(*points)
-    return np.interp(t, times, values)
-
-
-def _phases(done_points):
-    t = np.arange(0, 700, 0.1) * NS
-    phs = _pwl(t, [(0, 0), (10 * NS, 0), (11 * NS, VDIG), (160 * NS, VDIG), (161 * NS, 0),
-                   (322.5 * NS, 0), (323.5 * NS, VDIG), (472.5 * NS, VDIG), (473.5 * NS, 0),
-                   (635 * NS, 0), (636 * NS, VDIG), (700 * NS, VDIG)])
-    done = _pwl(t, [(0, 0)] + done_points + [(700 * NS, 0)])
-    return t, phs, done
-
-
-def test_conversion_times():
-    t, phs, done = _phases([(40 * NS, 0), (41 * NS, VDIG), (170 * NS, VDIG), (171 * NS, 0),
-                            (377.5 * NS, 0), (378.5 * NS, VDIG), (480 * NS, VDIG), (481 * NS, 0)])
-    # the S phase cut by the end of the record is not measured
-    np.testing.assert_allclose(conversion_times(t, phs, done, VDIG), [30 * NS, 55 * NS], atol=1e-12)
-
-
-def test_conversion_times_takes_the_first_done():
-    t, phs, done = _phases([(40 * NS, 0), (41 * NS, VDIG), (60 * NS, VDIG), (61 * NS, 0),
-                            (100 * NS, 0), (101 * NS, VDIG), (170 * NS, VDIG), (171 * NS, 0),
-                            (377.5 * NS, 0), (378.5 * NS, VDIG), (480 * NS, VDIG), (481 * NS, 0)])
-    np.testing.assert_allclose(conversion_times(t, phs, done, VDIG), [30 * NS, 55 * NS], atol=1e-12)
-
-
-def test_conversion_times_missing_done_names_the_phase():
-    t, phs, done = _phases([(40 * NS, 0), (41 * NS, VDIG), (170 * NS, VDIG), (171 * NS, 0)])
-    with pytest.raises(MissingDoneError, match="S phase 1") as caught:
-        conversion_times(t, phs, done, VDIG)
-    assert caught.value.phase == 1
-    assert caught.value.time == pytest.approx(323 * NS)
-
-
-def test_conversion_times_done_after_phs_falls_raises():
-    t, phs, done = _phases([(165 * NS, 0), (166 * NS, VDIG), (170 * NS, VDIG), (171 * NS, 0)])
-    with pytest.raises(MissingDoneError, match="S phase 0"):
-        conversion_times(t, phs, done, VDIG)
-
-
-def test_conversion_times_stuck_done_raises():
-    t, phs, _ = _phases([])
-    with pytest.raises(MissingDoneError):
-        conversion_times(t, phs, np.full(t.size, VDIG), VDIG)
-
-
-def test_conversion_times_no_complete_phase_raises():
-    t = np.linspace(0, 100 * NS, 101)
-    with pytest.raises(MeasureError):
-        conversion_times(t, np.zeros(t.size), np.zeros(t.size), VDIG)
 
 
 # loop and settling
@@ -500,52 +341,6 @@ def test_settling_time_unsettled_or_garbled_raises(v, t_start, tolerance, final)
         settling_time(t, v, t_start, tolerance=tolerance, final=final)
 
 
-# trim and power
-
-def test_trim_steps():
-    assert trim_steps([0.0, 1.0, 3.0, 2.5]) == pytest.approx((-0.5, 2.0))
-    assert trim_steps([2.5, 3.0, 1.0, 0.0]) == pytest.approx((-2.0, 0.5))
-    assert trim_steps([0.0, 1.0, 2.5]) == pytest.approx((1.0, 1.5))
-
-
-@pytest.mark.parametrize("offsets", [[1.0], [0.0, np.nan], [[0.0, 1.0], [2.0, 3.0]], ["a", "b"]])
-def test_trim_steps_garbled_raises(offsets):
-    with pytest.raises(MeasureError):
-        trim_steps(offsets)
-
-
-def test_average_power():
-    t = np.linspace(0, 1e-6, 1001)
-    assert average_power(t, np.full(t.size, 1e-3), 1.2, 0.0, 1e-6) == pytest.approx(1.2e-3)
-
-    ramp = 2e-3 * t / 1e-6
-    assert average_power(t, ramp, 1.2, 0.5e-6, 1e-6) == pytest.approx(1.8e-3)
-    assert average_power(t, ramp, 1.2, 0.33333e-6, 0.9e-6) == pytest.approx(1.2 * 1.23333e-3)
-
-    supply = 1.0 + 0.2 * t / 1e-6
-    assert average_power(t, np.full(t.size, 1e-3), supply, 0.5e-6, 1e-6) == pytest.approx(1.15e-3)
-
-
-def test_average_power_from_wrdata():
-    data = read_wrdata(CASES / "wrdata_tran.txt")
-    assert average_power(data["time"], -data["i(vdd)"], 1.2, 0.0, 3e-9) == pytest.approx(1.8e-3)
-    with pytest.raises(MeasureError, match="negative"):
-        average_power(data["time"], data["i(vdd)"], 1.2, 0.0, 3e-9)
-
-
-@pytest.mark.parametrize("voltage, t0, t1", [
-    (1.2, 0.5e-6, 0.5e-6),
-    (1.2, -1e-9, 0.5e-6),
-    (1.2, 0.0, 2e-6),
-    (np.ones(10), 0.0, 1e-6),
-    (None, 0.0, 1e-6),
-])
-def test_average_power_garbled_raises(voltage, t0, t1):
-    t = np.linspace(0, 1e-6, 1001)
-    with pytest.raises(MeasureError):
-        average_power(t, np.full(t.size, 1e-3), voltage, t0, t1)
-
-
 # middlebrook and gain_db
 
 def _injections(h, source, load):
@@ -599,56 +394,7 @@ def test_gain_db_known_values():
         gain_db(np.array([1.0, 2.0]))
 
 
-# integrator_leak and trim_offsets
-
-def test_integrator_leak_from_a_held_code():
-    leak, offset = -7e-4, -0.063
-    previous = np.array([0.0])
-    changes = []
-    for _ in range(4):
-        changes.append(offset + leak * previous[-1])
-        previous = np.append(previous, previous[-1] + changes[-1])
-    assert integrator_leak(np.array(changes), previous[:-1]) == pytest.approx(leak, rel=1e-9)
-    assert integrator_leak(np.array(changes)[::-1], previous[:-1][::-1]) == pytest.approx(leak, rel=1e-9)
-
-
-def test_integrator_leak_sign():
-    previous = np.array([0.0, 0.1, 0.2])
-    assert integrator_leak(0.01 + 2e-3 * previous, previous) > 0
-    assert integrator_leak(0.01 - 2e-3 * previous, previous) < 0
-
-
-def test_integrator_leak_rejects_flat_or_short_input():
-    with pytest.raises(MeasureError):
-        integrator_leak(np.array([1.0, 1.0, 1.0]), np.array([0.2, 0.2, 0.2]))
-    with pytest.raises(MeasureError):
-        integrator_leak(np.array([1.0, 2.0]), np.array([0.0, 0.1]))
-    with pytest.raises(MeasureError):
-        integrator_leak(np.array([1.0, 2.0, 3.0]), np.array([0.0, 0.1]))
-
-
-def test_trim_offsets_takes_out_the_leak_in_any_order():
-    true = 0.3e-3 * np.arange(8) - 1e-3
-    previous = np.linspace(-0.3, 0.05, 8)
-    codes = np.array([3, 0, 7, 1, 6, 2, 5, 4])
-    changes = true[codes] + 1e-3 * previous
-    found = trim_offsets(changes, previous, codes, 1e-3, code_count=8)
-    assert np.allclose(found, true, atol=1e-12)
-    wrong = trim_offsets(changes, previous, codes, -1e-3, code_count=8)
-    assert not np.allclose(wrong, true, atol=1e-5)
-
-
-def test_trim_offsets_needs_each_code_once():
-    previous = np.zeros(8)
-    with pytest.raises(MeasureError):
-        trim_offsets(np.zeros(7), previous[:7], np.arange(7), 0.0, code_count=8)
-    with pytest.raises(MeasureError):
-        trim_offsets(np.zeros(8), previous, np.array([0, 1, 2, 3, 4, 5, 6, 6]), 0.0, code_count=8)
-    with pytest.raises(MeasureError):
-        trim_offsets(np.zeros(8), previous, np.arange(8.0), 0.0, code_count=8)
-    with pytest.raises(MeasureError):
-        trim_offsets(np.zeros(8), previous[:7], np.arange(8), 0.0, code_count=8)
-
+# phase margin signs
 
 def test_phase_margin_of_a_loop_with_positive_feedback_at_low_frequency_is_negative():
     freq = np.logspace(3, 9, 601)

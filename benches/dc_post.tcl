@@ -1,0 +1,208 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+
+namespace eval dc {
+    variable ideal 0.3
+    variable settle_clocks 16
+    variable window_clocks 128
+    variable code_delay 50e-9
+    variable before_end 1e-9
+    variable startup_window 16
+    # an ideal loop's 16-clock mean stays within 11 mV of any input in full scale once
+    # settled (k from 0.93 to 1.05), and dc_accuracy allows another 3 mV of offset
+    variable startup_tolerance 0.015
+}
+
+proc dc::say {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+proc dc::column {data name} {
+    if {![dict exists $data $name]} {
+        measure::fail "dc.txt has no column $name"
+    }
+    return [dict get $data $name]
+}
+
+proc dc::first_after {times time {before Inf}} {
+    foreach candidate $times {
+        if {$candidate > $time} {
+            if {$candidate < $before} {
+                return $candidate
+            }
+            break
+        }
+    }
+    return {}
+}
+
+proc dc::last_before {times time {after -Inf}} {
+    set found {}
+    foreach candidate $times {
+        if {$candidate >= $time} {
+            break
+        }
+        set found $candidate
+    }
+    if {$found ne "" && $found <= $after} {
+        return {}
+    }
+    return $found
+}
+
+# outp, outn and the differential output w at times
+proc dc::outputs {data times} {
+    set t [column $data time]
+    set outp [measure::sample $t [column $data v(xdut.outp)] $times]
+    set outn [measure::sample $t [column $data v(xdut.outn)] $times]
+    return [list $outp $outn [lmap p $outp n $outn {expr {$p - $n}}]]
+}
+
+# start of phase S m, its end and the end of the phase I ahead of it, for each clock edge m
+proc dc::phases {t phs phi edges release vdig} {
+    set half [expr {$vdig / 2}]
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    set starts [lmap time [measure::edge_times $t $phs $half 1] {
+        if {$time <= $release} continue
+        set time
+    }]
+    set ends [measure::edge_times $t $phs $half 0]
+    set phase_i_ends [measure::edge_times $t $phi $half 0]
+
+    set result {}
+    set previous_end $release
+    set m 0
+    foreach edge $edges {
+        set start [lindex $starts $m]
+        if {$start eq "" || abs($start - $edge) > $period / 4} {
+            measure::fail [format \
+                "phase S %d does not start within a quarter period of clock edge %d (%.6g s)" $m $m $edge]
+        }
+        set next [lindex $starts [expr {$m + 1}]]
+        set end [first_after $ends $start [expr {$next eq "" ? Inf : $next}]]
+        if {$end eq ""} {
+            measure::fail [format "phase S %d (from %.6g s) does not end inside the record" $m $start]
+        }
+        set phase_i_end [last_before $phase_i_ends $start $previous_end]
+        if {$phase_i_end eq ""} {
+            measure::fail [format "no phase I ends between phase S %d and phase S %d (%.6g s)" \
+                [expr {$m - 1}] $m $start]
+        }
+        lappend result [list $start $end $phase_i_end]
+        set previous_end $end
+        incr m
+    }
+    return $result
+}
+
+proc dc::figures {data vdig} {
+    variable ideal
+    variable settle_clocks
+    variable window_clocks
+    variable code_delay
+    variable before_end
+    variable startup_window
+    variable startup_tolerance
+
+    set t [column $data time]
+    set half [expr {$vdig / 2}]
+
+    # clock edges after reset release
+    set releases [measure::edge_times $t [column $data v(rst_n)] $half 1]
+    if {[llength $releases] != 1} {
+        measure::fail "expected one reset release, found [llength $releases]"
+    }
+    set release [lindex $releases 0]
+    set edges [lmap edge [measure::edge_times $t [column $data v(clk)] $half 1] {
+        if {$edge <= $release} continue
+        set edge
+    }]
+    set needed [expr {$settle_clocks + $window_clocks}]
+    if {[llength $edges] < $needed || [lindex $edges $needed-1] + $code_delay > [lindex $t end]} {
+        measure::fail "the record holds [llength $edges] clocks after reset release, $needed are needed"
+    }
+    set edges [lrange $edges 0 $needed-1]
+
+    # the code latches hold in phase S, so the code read after edge n is the conversion of
+    # phase S n - 1
+    set times [lmap edge $edges {expr {$edge + $code_delay}}]
+    set bits [lmap bit {3 2 1 0} {measure::sample $t [column $data v(code$bit)] $times}]
+    set levels [measure::code_level [measure::codes $bits $vdig]]
+
+    set startup [measure::startup_clocks $levels $ideal $startup_tolerance $startup_window]
+    say startup_clocks $startup %d
+    set start [expr {max($settle_clocks, $startup)}]
+    set window [measure::window $levels $start $window_clocks]
+    say window_start_clock $start %d
+    say error_pct_fs [measure::dc_error_pct_fs $window $ideal]
+    say mean_mv [expr {[measure::mean $window] * 1e3}]
+
+    # role rotation over every clock
+    set roles [lmap k {0 1 2} {
+        measure::logic_level [measure::sample $t [column $data v(xdut.s$k)] $times] $vdig
+    }]
+    say rotation_errors [measure::rotation_errors {*}$roles] %d
+
+    # the window's codes are the conversions of phase S start - 1 to start + 126, and phase S
+    # m converts the state sampled at the end of the phase I ahead of it
+    set first [expr {$start - 1}]
+    set last [expr {$start + $window_clocks - 2}]
+    set phases [phases $t [column $data v(xdut.phs)] [column $data v(xdut.phi)] \
+        [lrange $edges 0 $last] $release $vdig]
+
+    set conversion [measure::conversion_times $t [column $data v(xdut.phs)] [column $data v(xdut.done)] \
+        $vdig [expr {[lindex $phases $first 0] - $before_end}]]
+    say conversion_ns [expr {[tcl::mathfunc::max {*}$conversion] * 1e9}]
+
+    # integrator output at the phase ends, from one clock ahead of the window for r[-1]
+    set clocks [lrange $phases $first-1 $last]
+    set phase_i_times [lmap phase $clocks {expr {[lindex $phase 2] - $before_end}}]
+    set phase_s_times [lmap phase $clocks {expr {[lindex $phase 1] - $before_end}}]
+    set sampled_times [lmap phase $clocks {expr {[lindex $phase 0] - $before_end}}]
+    lassign [outputs $data $phase_i_times] phase_i_outp phase_i_outn phase_i_w
+    lassign [outputs $data $phase_s_times] phase_s_outp phase_s_outn phase_s_w
+    lassign [outputs $data $sampled_times] - - sampled_w
+    set converted [lrange $levels $first [expr {$last + 1}]]
+
+    say residue_gain [measure::residue_gain $phase_i_w $phase_s_w $converted] %.4g
+
+    set residues [measure::residues [lrange $sampled_w 1 end] [lrange $converted 1 end]]
+    lassign [measure::extremes $residues] low high
+    say residue_min_mv [expr {$low * 1e3}]
+    say residue_max_mv [expr {$high * 1e3}]
+    say residue_span_mv [expr {($high - $low) * 1e3}]
+
+    set states [lmap w [lrange $phase_i_w 1 end] {expr {abs($w)}}]
+    say state_max_mv [expr {[tcl::mathfunc::max {*}$states] * 1e3}]
+
+    set outp_ends [concat [lrange $phase_i_outp 1 end] [lrange $phase_s_outp 1 end]]
+    set outn_ends [concat [lrange $phase_i_outn 1 end] [lrange $phase_s_outn 1 end]]
+    lassign [measure::extremes [lmap a $outp_ends b $outn_ends {expr {($a + $b) / 2}}]] low high
+    say out_cm_min_v $low
+    say out_cm_max_v $high
+    lassign [measure::extremes [concat $outp_ends $outn_ends]] low high
+    say out_high_v $high
+    say out_low_v $low
+}
+
+proc dc::main {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        measure::fail "SIGNOFF_DIR is not set"
+    }
+    if {![info exists env(SIGNOFF_VDIG)]} {
+        measure::fail "SIGNOFF_VDIG is not set"
+    }
+    set vdig [measure::number $env(SIGNOFF_VDIG) SIGNOFF_VDIG]
+    if {$vdig < 1.08 - 1e-9 || $vdig > 1.32 + 1e-9} {
+        measure::fail "SIGNOFF_VDIG is $vdig V, the logic supply lies from 1.08 to 1.32 V"
+    }
+    figures [measure::read_wrdata [file join $env(SIGNOFF_DIR) dc.txt]] $vdig
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch dc::main message]} {
+        puts stderr "dc_post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,311 @@
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set post [file join $root benches dc_post.tcl]
+set saved_env [lmap name {SIGNOFF_DIR SIGNOFF_VDIG} {
+    expr {[info exists env($name)] ? [list $name $env($name)] : [list $name]}
+}]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dc-post-test-[pid]]
+file mkdir $scratch
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# reference loop
+
+proc level {code} {
+    return [expr {(2.0 * $code - 15) / 15 * 0.66}]
+}
+
+proc sar {w} {
+    set code 0
+    foreach bit {8 4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {$w >= ($trial - 8) * 0.088} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# conversion i of the loop is that of phase S i - 1, the phase in which reset is released
+proc loop_record {count options} {
+    dict with options {}
+    set w 0.0
+    set previous 0.0
+    set codes {}
+    set before {}
+    set after {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i < ${-hold}} {
+            lappend codes ${-hold_code}
+            lappend before 0.0
+            lappend after 0.0
+            continue
+        }
+        set code [expr {${-stuck} eq "" ? [sar $w] : ${-stuck}}]
+        set y [level $code]
+        set r [expr {$w - $y}]
+        set w_end [expr {$w + ${-k} * ($r - $previous)}]
+        lappend codes $code
+        lappend before $w
+        lappend after $w_end
+        set w [expr {$w_end + ${-x} - $y}]
+        set previous $r
+    }
+    return [list codes $codes before $before after $after]
+}
+
+# synthetic dc.txt
+
+# Clock edge j lies at (j + 2) T and reset is released 20 ns into phase S -1, so the record
+# holds the 145 clocks of the real deck. Each signal is linear between the time points below
+# (ns after the edge). phs rises at 1.25 ns and falls at 156.5 ns, phi rises at 158 ns and
+# falls at 312.25 ns, and done rises at 11.75 ns (20.5 ns when slow). The integrator moves
+# from 21 to 40 ns in phase S and from 158.25 to 218.25 ns in phase I, and the code latches
+# change at 158.5 ns.
+proc write_record {path args} {
+    set options [dict merge {-x 0.3 -k 1.0 -hold 0 -hold_code 0 -stuck {} -no_done {} -slow_done {}
+        -bad_role {} -w_shift 0.0 -cm_slope 0.0 -vdig 1.2 -last 144} $args]
+    set loop [loop_record 146 $options]
+    set vdig [dict get $options -vdig]
+    set period 312.5e-9
+    set points {0 0.5 1 1.5 2 2.5 11.5 12 20 21 40 156.25 156.75 157.75 158.25 158.75 218.25 312}
+
+    set channel [open $path w]
+    puts $channel [format " %-16s" time][join [lmap name {v(clk) v(rst_n) v(code3) v(code2) v(code1)
+        v(code0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.phs) v(xdut.done) v(xdut.phi) v(xdut.outp)
+        v(xdut.outn)} {format %-16s $name}] ""]
+    for {set j -2} {$j <= [dict get $options -last]} {incr j} {
+        set edge [expr {($j + 2) * $period}]
+        set i [expr {$j + 1}]
+        set code_before [expr {$j < 0 ? 0 : [lindex [dict get $loop codes] $i-1]}]
+        set code_after [expr {$j < -1 ? 0 : [lindex [dict get $loop codes] $i]}]
+        set w_start [expr {$j < -1 ? 0.0 : [lindex [dict get $loop before] $i]}]
+        set w_end [expr {$j < -1 ? 0.0 : [lindex [dict get $loop after] $i]}]
+        set w_next [expr {$j < -1 ? 0.0 : [lindex [dict get $loop before] $i+1]}]
+        foreach offset $points {
+            if {$j == [dict get $options -last] && $offset > 20} {
+                break
+            }
+            set reset [expr {$j == -2 || ($j == -1 && $offset <= 20)}]
+            set clk [expr {$offset >= 0.5 && $offset <= 156.25}]
+            if {$j == -2} {
+                set phs 1
+                set phi 0
+            } else {
+                set phs [expr {$offset <= 156.25 && ($offset >= 1.5 || $j == -1)}]
+                set phi [expr {$offset >= 158.25}]
+            }
+            set rise [expr {$j == [dict get $options -slow_done] ? 21 : 12}]
+            set done [expr {$j >= 0 && $j != [dict get $options -no_done] && $offset >= $rise && $offset <= 156.25}]
+            set code [expr {$offset <= 158.25 ? $code_before : $code_after}]
+            set role [expr {($offset <= 2 ? $j - 1 : $j) % 3}]
+            set roles [lmap k {0 1 2} {expr {$k == $role}}]
+            if {$offset > 2 && $j == [dict get $options -bad_role]} {
+                set roles {1 1 0}
+            }
+            if {$offset <= 21} {
+                set w $w_start
+            } elseif {$offset <= 40} {
+                set w [expr {$w_start + ($w_end - $w_start) * ($offset - 21) / 19.0}]
+            } elseif {$offset <= 158.25} {
+                set w $w_end
+            } elseif {$offset <= 218.25} {
+                set w [expr {$w_end + ($w_next - $w_end) * ($offset - 158.25) / 60.0}]
+            } else {
+                set w $w_next
+            }
+            set cm [expr {0.6 + [dict get $options -cm_slope] * $w}]
+            set w [expr {$w + [dict get $options -w_shift]}]
+            set bits [lmap bit {8 4 2 1} {expr {($code & $bit) != 0}}]
+            set row [list [format %15.8e [expr {$edge + $offset * 1e-9}]]]
+            foreach value [list $clk [expr {!$reset}] {*}$bits {*}$roles $phs $done $phi] {
+                lappend row [format %15.8e [expr {$value * $vdig}]]
+            }
+            lappend row [format %15.8e [expr {$cm + $w / 2}]] [format %15.8e [expr {$cm - $w / 2}]]
+            puts $channel " [join $row "  "]"
+        }
+    }
+    close $channel
+    return $loop
+}
+
+# exit status, printed figures (a dict) and whole output of dc_post.tcl on folder/dc.txt
+proc run_post {folder vdig} {
+    global env post
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDIG) $vdig
+    set failed [catch {exec [info nameofexecutable] $post 2>@1} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $failed $figures $output]
+}
+
+proc record_folder {name args} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set loop [write_record [file join $folder dc.txt] {*}$args]
+    return [list $folder $loop]
+}
+
+set names {startup_clocks window_start_clock error_pct_fs mean_mv rotation_errors conversion_ns
+    residue_gain residue_min_mv residue_max_mv residue_span_mv state_max_mv out_cm_min_v out_cm_max_v
+    out_high_v out_low_v}
+
+lassign [record_folder ideal] ideal_folder ideal_loop
+lassign [run_post $ideal_folder 1.2] ideal_failed ideal_figures ideal_output
+
+test post-1 {an ideal record prints every figure, one a line, and passes} -body {
+    list $ideal_failed [dict keys $ideal_figures]
+} -result [list 0 [list {*}$names]]
+
+test post-2 {start-up, window and accuracy of the ideal loop} -body {
+    dict with ideal_figures {}
+    list $startup_clocks $window_start_clock [expr {$error_pct_fs < 0.1}] $rotation_errors $conversion_ns
+} -result {1 16 1 0 10.5}
+
+test post-3 {residue gain of the ideal loop and its printed digits} -body {
+    dict get $ideal_figures residue_gain
+} -result 1
+
+test post-4 {residues, state and outputs against the reference loop over the window} -body {
+    # conversions 16 to 143 of the loop are those of phase S 15 to 142
+    set before [lrange [dict get $ideal_loop before] 16 143]
+    set levels [lmap code [lrange [dict get $ideal_loop codes] 16 143] {level $code}]
+    set residues [lmap w $before y $levels {expr {($w - $y) * 1e3}}]
+    set ends [concat $before [lrange [dict get $ideal_loop after] 16 143]]
+    set state [tcl::mathfunc::max {*}[lmap w $before {expr {abs($w) * 1e3}}]]
+    set high [expr {0.6 + [tcl::mathfunc::max {*}[lmap w $ends {expr {abs($w)}}]] / 2}]
+    dict with ideal_figures {}
+    list [near $residue_min_mv [tcl::mathfunc::min {*}$residues] 1e-3] \
+        [near $residue_max_mv [tcl::mathfunc::max {*}$residues] 1e-3] \
+        [near $residue_span_mv [expr {$residue_max_mv - $residue_min_mv}] 1e-3] \
+        [expr {$residue_span_mv <= 88.001}] [near $state_max_mv $state 1e-3] \
+        [near $out_cm_min_v 0.6 1e-6] [near $out_cm_max_v 0.6 1e-6] \
+        [near $out_high_v $high 1e-6] [near $out_low_v [expr {1.2 - $high}] 1e-6]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test post-5 {a known offset reads back in mean_mv} -body {
+    lassign [run_post [lindex [record_folder offset -x 0.3018] 0] 1.2] failed figures
+    list $failed [near [dict get $figures mean_mv] 301.8 0.2]
+} -result {0 1}
+
+test post-6 {residue gains of 0.95 and 1.04 read back within 0.01} -body {
+    lmap k {0.95 1.04} {
+        lassign [run_post [lindex [record_folder gain$k -k $k] 0] 1.2] failed figures
+        list $failed [near [dict get $figures residue_gain] $k 0.01]
+    }
+} -result {{0 1} {0 1}}
+
+test post-7 {residue gains of 0 and -1 read apart from 1} -body {
+    lmap k {0 -1} {
+        lassign [run_post [lindex [record_folder gain$k -k $k] 0] 1.2] failed figures
+        list $failed [dict get $figures residue_gain]
+    }
+} -result {{0 0} {0 -1}}
+
+test post-8 {output common mode that follows the state, read at both phase ends} -body {
+    lassign [record_folder common_mode -cm_slope 0.1] folder loop
+    lassign [run_post $folder 1.2] failed figures
+    set ends [concat [lrange [dict get $loop before] 16 143] [lrange [dict get $loop after] 16 143]]
+    set low [expr {0.6 + 0.1 * [tcl::mathfunc::min {*}$ends]}]
+    set high [expr {0.6 + 0.1 * [tcl::mathfunc::max {*}$ends]}]
+    list $failed [near [dict get $figures out_cm_min_v] $low 1e-6] [near [dict get $figures out_cm_max_v] $high 1e-6]
+} -result {0 1 1}
+
+test post-9 {a start held off for 30 clocks prints start-up near 30, then fails the window} -body {
+    lassign [run_post [lindex [record_folder late -hold 30] 0] 1.2] failed figures output
+    list $failed [dict keys $figures] [near [dict get $figures startup_clocks] 30 3] \
+        [string match "*dc_post: a window from clock 31 leaves 113 clocks, 128 are needed*" $output]
+} -result {1 startup_clocks 1 1}
+
+test post-10 {a loop stuck on code 11 fails start-up} -body {
+    lassign [run_post [lindex [record_folder stuck -stuck 11] 0] 1.2] failed figures
+    list $failed $figures
+} -result {1 {startup_clocks 145}}
+
+test post-11 {one clock with a bad role state counts once} -body {
+    lassign [run_post [lindex [record_folder role -bad_role 40] 0] 1.2] failed figures
+    list $failed [dict get $figures rotation_errors]
+} -result {0 1}
+
+test post-12 {a phase S of the window without done fails} -body {
+    lassign [run_post [lindex [record_folder done -no_done 60] 0] 1.2] failed figures output
+    list $failed [string match "*dc_post: S phase * has no rising edge of done before phs falls*" $output] \
+        [dict exists $figures conversion_ns]
+} -result {1 1 0}
+
+test post-13 {a phase S ahead of the window without done passes} -body {
+    lassign [run_post [lindex [record_folder early_done -no_done 5] 0] 1.2] failed figures
+    list $failed [dict get $figures conversion_ns]
+} -result {0 10.5}
+
+test post-18 {the longest conversion counts from the window's first conversion, phase S 15} -body {
+    lmap clock {14 15 90} {
+        lassign [run_post [lindex [record_folder slow$clock -slow_done $clock] 0] 1.2] failed figures
+        list $failed [dict get $figures conversion_ns]
+    }
+} -result {{0 10.5} {0 19.25} {0 19.25}}
+
+test post-19 {the largest state is a magnitude, taken from a negative state too} -body {
+    lassign [record_folder shifted -w_shift -0.7] folder loop
+    lassign [run_post $folder 1.2] failed figures
+    set before [lrange [dict get $loop before] 16 143]
+    set largest [expr {(0.7 - [tcl::mathfunc::min {*}$before]) * 1e3}]
+    list $failed [near [dict get $figures state_max_mv] $largest 1e-3] [dict get $figures residue_gain]
+} -result {0 1 1}
+
+test post-14 {a record cut short fails} -body {
+    lassign [run_post [lindex [record_folder short -last 120] 0] 1.2] failed figures output
+    list $failed [string match "*the record holds 121 clocks after reset release, 144 are needed*" $output]
+} -result {1 1}
+
+test post-15 {logic that swings half the supply fails as unknown levels} -body {
+    lassign [run_post [lindex [record_folder half_swing -vdig 0.6] 0] 1.2] failed figures output
+    list $failed [string match "*unknown logic level*" $output]
+} -result {1 1}
+
+test post-16 {a missing dc.txt, a missing or garbled supply fail} -body {
+    global env
+    set missing [run_post [file join $scratch nothing] 1.2]
+    set garbled [run_post $ideal_folder 1.2V]
+    set wild [run_post $ideal_folder 1200]
+    unset env(SIGNOFF_VDIG)
+    set failed [catch {exec [info nameofexecutable] $post 2>@1} unset]
+    list [lindex $missing 0] [string match "*cannot read*dc.txt*" [lindex $missing 2]] \
+        [lindex $garbled 0] [lindex $wild 0] [string match "*1.08 to 1.32*" [lindex $wild 2]] \
+        $failed [string match "*SIGNOFF_VDIG is not set*" $unset]
+} -result {1 1 1 1 1 1 1}
+
+test post-17 {a missing column fails} -setup {
+    set folder [file join $scratch no_phi]
+    file mkdir $folder
+    set in [open [file join $ideal_folder dc.txt]]
+    set out [open [file join $folder dc.txt] w]
+    while {[gets $in line] >= 0} {
+        puts $out [join [concat [lrange $line 0 end-3] [lrange $line end-1 end]] " "]
+    }
+    close $in
+    close $out
+} -body {
+    lassign [run_post $folder 1.2] failed figures output
+    list $failed [string match "*dc.txt has no column v(xdut.phi)*" $output]
+} -result {1 1}
+
+file delete -force $scratch
+foreach saved $saved_env {
+    lassign $saved name value
+    if {[llength $saved] == 2} {
+        set env($name) $value
+    } else {
+        unset -nocomplain env($name)
+    }
+}
+cleanupTests
