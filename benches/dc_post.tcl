@@ -8,8 +8,9 @@ namespace eval dc {
     variable before_end 1e-9
     variable startup_window 16
     # an ideal loop's 16-clock mean stays within 11 mV of any input in full scale once
-    # settled (k from 0.93 to 1.05), and dc_accuracy allows another 3 mV of offset
-    variable startup_tolerance 0.015
+    # settled (k from 0.93 to 1.05), dc_accuracy allows another 3 mV of offset, and the
+    # rest covers a residue span of up to 1.2 LSB; a loop stuck on one code fails on its own
+    variable startup_tolerance 0.02
 }
 
 proc dc::say {name value {format %.6g}} {
@@ -158,15 +159,15 @@ proc dc::figures {data vdig} {
     set clocks [lrange $phases $first-1 $last]
     set phase_i_times [lmap phase $clocks {expr {[lindex $phase 2] - $before_end}}]
     set phase_s_times [lmap phase $clocks {expr {[lindex $phase 1] - $before_end}}]
-    set sampled_times [lmap phase $clocks {expr {[lindex $phase 0] - $before_end}}]
     lassign [outputs $data $phase_i_times] phase_i_outp phase_i_outn phase_i_w
     lassign [outputs $data $phase_s_times] phase_s_outp phase_s_outn phase_s_w
-    lassign [outputs $data $sampled_times] - - sampled_w
     set converted [lrange $levels $first [expr {$last + 1}]]
 
     say residue_gain [measure::residue_gain $phase_i_w $phase_s_w $converted] %.4g
 
-    set residues [measure::residues [lrange $sampled_w 1 end] [lrange $converted 1 end]]
+    # the residue is taken on the state the arrays tracked, because the track switches kick
+    # the outputs when they open in the gap ahead of phase S
+    set residues [measure::residues [lrange $phase_i_w 1 end] [lrange $converted 1 end]]
     lassign [measure::extremes $residues] low high
     say residue_min_mv [expr {$low * 1e3}]
     say residue_max_mv [expr {$high * 1e3}]
