@@ -13,18 +13,6 @@ namespace eval dc {
     variable startup_tolerance 0.02
 }
 
-proc dc::say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-    flush stdout
-}
-
-proc dc::column {data name} {
-    if {![dict exists $data $name]} {
-        measure::fail "dc.txt has no column $name"
-    }
-    return [dict get $data $name]
-}
-
 proc dc::first_after {times time {before Inf}} {
     foreach candidate $times {
         if {$candidate > $time} {
@@ -53,9 +41,9 @@ proc dc::last_before {times time {after -Inf}} {
 
 # outp, outn and the differential output w at times
 proc dc::outputs {data times} {
-    set t [column $data time]
-    set outp [measure::sample $t [column $data v(xdut.outp)] $times]
-    set outn [measure::sample $t [column $data v(xdut.outn)] $times]
+    set t [measure::column $data time dc.txt]
+    set outp [measure::sample $t [measure::column $data v(xdut.outp) dc.txt] $times]
+    set outn [measure::sample $t [measure::column $data v(xdut.outn) dc.txt] $times]
     return [list $outp $outn [lmap p $outp n $outn {expr {$p - $n}}]]
 }
 
@@ -105,16 +93,16 @@ proc dc::figures {data vdig} {
     variable startup_window
     variable startup_tolerance
 
-    set t [column $data time]
+    set t [measure::column $data time dc.txt]
     set half [expr {$vdig / 2}]
 
     # clock edges after reset release
-    set releases [measure::edge_times $t [column $data v(rst_n)] $half 1]
+    set releases [measure::edge_times $t [measure::column $data v(rst_n) dc.txt] $half 1]
     if {[llength $releases] != 1} {
         measure::fail "expected one reset release, found [llength $releases]"
     }
     set release [lindex $releases 0]
-    set edges [lmap edge [measure::edge_times $t [column $data v(clk)] $half 1] {
+    set edges [lmap edge [measure::edge_times $t [measure::column $data v(clk) dc.txt] $half 1] {
         if {$edge <= $release} continue
         set edge
     }]
@@ -127,33 +115,34 @@ proc dc::figures {data vdig} {
     # the code latches hold in phase S, so the code read after edge n is the conversion of
     # phase S n - 1
     set times [lmap edge $edges {expr {$edge + $code_delay}}]
-    set bits [lmap bit {3 2 1 0} {measure::sample $t [column $data v(code$bit)] $times}]
+    set bits [lmap bit {3 2 1 0} {measure::sample $t [measure::column $data v(code$bit) dc.txt] $times}]
     set levels [measure::code_level [measure::codes $bits $vdig]]
 
     set startup [measure::startup_clocks $levels $ideal $startup_tolerance $startup_window]
-    say startup_clocks $startup %d
+    measure::say startup_clocks $startup %d
     set start [expr {max($settle_clocks, $startup)}]
     set window [measure::window $levels $start $window_clocks]
-    say window_start_clock $start %d
-    say error_pct_fs [measure::dc_error_pct_fs $window $ideal]
-    say mean_mv [expr {[measure::mean $window] * 1e3}]
+    measure::say window_start_clock $start %d
+    measure::say error_pct_fs [measure::dc_error_pct_fs $window $ideal]
+    measure::say mean_mv [expr {[measure::mean $window] * 1e3}]
 
     # role rotation over every clock
     set roles [lmap k {0 1 2} {
-        measure::logic_level [measure::sample $t [column $data v(xdut.s$k)] $times] $vdig
+        measure::logic_level [measure::sample $t [measure::column $data v(xdut.s$k) dc.txt] $times] $vdig
     }]
-    say rotation_errors [measure::rotation_errors {*}$roles] %d
+    measure::say rotation_errors [measure::rotation_errors {*}$roles] %d
 
     # the window's codes are the conversions of phase S start - 1 to start + 126, and phase S
     # m converts the state sampled at the end of the phase I ahead of it
     set first [expr {$start - 1}]
     set last [expr {$start + $window_clocks - 2}]
-    set phases [phases $t [column $data v(xdut.phs)] [column $data v(xdut.phi)] \
+    set phs [measure::column $data v(xdut.phs) dc.txt]
+    set phases [phases $t $phs [measure::column $data v(xdut.phi) dc.txt] \
         [lrange $edges 0 $last] $release $vdig]
 
-    set conversion [measure::conversion_times $t [column $data v(xdut.phs)] [column $data v(xdut.done)] \
+    set conversion [measure::conversion_times $t $phs [measure::column $data v(xdut.done) dc.txt] \
         $vdig [expr {[lindex $phases $first 0] - $before_end}]]
-    say conversion_ns [expr {[tcl::mathfunc::max {*}$conversion] * 1e9}]
+    measure::say conversion_ns [expr {[tcl::mathfunc::max {*}$conversion] * 1e9}]
 
     # integrator output at the phase ends, from one clock ahead of the window for r[-1]
     set clocks [lrange $phases $first-1 $last]
@@ -163,27 +152,27 @@ proc dc::figures {data vdig} {
     lassign [outputs $data $phase_s_times] phase_s_outp phase_s_outn phase_s_w
     set converted [lrange $levels $first [expr {$last + 1}]]
 
-    say residue_gain [measure::residue_gain $phase_i_w $phase_s_w $converted] %.4g
+    measure::say residue_gain [measure::residue_gain $phase_i_w $phase_s_w $converted] %.4g
 
     # the residue is taken on the state the arrays tracked, because the track switches kick
     # the outputs when they open in the gap ahead of phase S
     set residues [measure::residues [lrange $phase_i_w 1 end] [lrange $converted 1 end]]
     lassign [measure::extremes $residues] low high
-    say residue_min_mv [expr {$low * 1e3}]
-    say residue_max_mv [expr {$high * 1e3}]
-    say residue_span_mv [expr {($high - $low) * 1e3}]
+    measure::say residue_min_mv [expr {$low * 1e3}]
+    measure::say residue_max_mv [expr {$high * 1e3}]
+    measure::say residue_span_mv [expr {($high - $low) * 1e3}]
 
     set states [lmap w [lrange $phase_i_w 1 end] {expr {abs($w)}}]
-    say state_max_mv [expr {[tcl::mathfunc::max {*}$states] * 1e3}]
+    measure::say state_max_mv [expr {[tcl::mathfunc::max {*}$states] * 1e3}]
 
     set outp_ends [concat [lrange $phase_i_outp 1 end] [lrange $phase_s_outp 1 end]]
     set outn_ends [concat [lrange $phase_i_outn 1 end] [lrange $phase_s_outn 1 end]]
     lassign [measure::extremes [lmap a $outp_ends b $outn_ends {expr {($a + $b) / 2}}]] low high
-    say out_cm_min_v $low
-    say out_cm_max_v $high
+    measure::say out_cm_min_v $low
+    measure::say out_cm_max_v $high
     lassign [measure::extremes [concat $outp_ends $outn_ends]] low high
-    say out_high_v $high
-    say out_low_v $low
+    measure::say out_high_v $high
+    measure::say out_low_v $low
 }
 
 proc dc::main {} {

@@ -10,18 +10,6 @@ namespace eval trim {
     variable before_edge 3e-9
 }
 
-proc trim::say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-    flush stdout
-}
-
-proc trim::column {data name} {
-    if {![dict exists $data $name]} {
-        measure::fail "trim.txt has no column $name"
-    }
-    return [dict get $data $name]
-}
-
 # code and reset sources
 
 # pwl points of every source in trim_codes.inc, as a dict from source name to a flat list of
@@ -159,11 +147,13 @@ proc trim::figures {data vdig sources} {
     variable codes_per_group
     set groups [expr {$code_count / $codes_per_group + 1}]
 
-    set t [column $data time]
-    set w [lmap p [column $data v(outp)] n [column $data v(outn)] {expr {$p - $n}}]
+    set t [measure::column $data time trim.txt]
+    set outp [measure::column $data v(outp) trim.txt]
+    set outn [measure::column $data v(outn) trim.txt]
+    set w [lmap p $outp n $outn {expr {$p - $n}}]
     set half [expr {$vdig / 2}]
-    set releases [measure::edge_times $t [column $data v(rst0)] $half 0]
-    set edges [measure::edge_times $t [column $data v(clk)] $half 1]
+    set releases [measure::edge_times $t [measure::column $data v(rst0) trim.txt] $half 0]
+    set edges [measure::edge_times $t [measure::column $data v(clk) trim.txt] $half 1]
 
     # the record against the code file
     set planned [falls [dict get $sources vrst]]
@@ -210,11 +200,11 @@ proc trim::figures {data vdig sources} {
     set offsets [measure::trim_offsets $changes $previous $codes $leak $code_count]
 
     lassign [measure::trim_steps [lmap offset $offsets {expr {$offset * 1e3}}]] low low_code high high_code
-    say step_min_mv $low
-    say step_max_mv $high
-    say leak_ppm [expr {$leak * 1e6}]
-    say step_min_code $low_code %d
-    say step_max_code $high_code %d
+    measure::say step_min_mv $low
+    measure::say step_max_mv $high
+    measure::say leak_ppm [expr {$leak * 1e6}]
+    measure::say step_min_code $low_code %d
+    measure::say step_max_code $high_code %d
 }
 
 proc trim::main {} {

@@ -104,14 +104,16 @@ Cases of the second review
      - ``luazero_trim_dac`` resets both plates of its series capacitor to vcmi in S, like Cs,
        and lands its charge on the summing node in I.
      - The trim bench reads each step as the output change over whole clocks, so a charge
-       returned in S cancels the step. Its runs stop early with 'timestep too small', so the
-       planted fault for this case is not in yet (pending ``fault_trim_series_cap_unreset``).
+       returned in S cancels the step. The planted fault
+       ``tests/faults/trim_series_cap_unreset.patch`` leaves out the reset switches, and the
+       trim_step_min row catches it (-0.361 mV at tt, ``signoff sim`` of the patched copy).
    * - 3
      - Unboosted track switches at mid-rail barely conduct at ss_cold.
      - costs in-band error at ss_cold
-     - Not needed as far as simulated: the transmission gates (3 um NMOS, 6 um PMOS on the
-       8-unit group) track to within 45 uV at ss_cold with the outputs near mid-rail, 1 ns
-       before the arrays sample (settle bench, schematic, ``track_error_mv``).
+     - Not needed: the transmission gates (3 um NMOS, 6 um PMOS on the 8-unit group) track a
+       200 mV step to within 0.44 mV at ss_cold, 1 ns before the arrays sample (settle bench,
+       schematic, ``track_error_mv``), against an 88 mV LSB, and the residue dumps carry the
+       error as a first difference (finding 21).
      - The settle bench measures the voltage on the tracking arrays at each corner.
 
 Findings of the review of the first landing
@@ -150,9 +152,9 @@ Findings of the review of the first landing
    * - 13
      - About 60 CPU-s a clock, most of it in the four decisions led by a six-gate busy loop.
      - blocks the CI budget
-     - SAR logic of 378 transistors with one delay gate in the comparator loop, a five-flop
-       register that is the DAC code, a two-flop role ring, flip-flops and latches drawn from
-       transistors; arrays and sampler on local reference rails.
+     - SAR logic with no busy loop, a five-flop register that is the DAC code and a two-flop
+       role ring; arrays and sampler on local reference rails. The flip-flops drawn from
+       transistors for a time went back to the kit's cells (finding 22).
      - CPU-s per clock at tt from the dc run's log, in the README.
    * - 14
      - The settle bench's 200 mV step read 219.5 mV at ff_cold.
@@ -173,3 +175,84 @@ Findings of the review of the first landing
      - The first-stage outputs are shorted in reset, and the outputs are pulled to vcm by PMOS
        switches whose wells sit on vcm.
      - The dc bench prints the differential output and common mode at reset release.
+
+Findings of the review of the converting modulator
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The 128-clock window began at the first code after reset release, so the integrator's
+       charge-up cost about 2.3 mV and an ideal loop read the 0.385 % FS reported at tt; the
+       start-up test passed any loop that moved, a loop stuck on code 11 included.
+     - blocks dc_accuracy
+     - The window starts 16 clocks after reset release, or at start-up if that is later.
+       Start-up is the first clock from which every 16-clock window holds two codes and a mean
+       within 20 mV of the input.
+     - Tcl tests of ``benches/dc_post.tcl`` (ideal loop under 0.1 % FS, a known offset read
+       back, a loop held 30 clocks starting near 30, a stuck loop failing); the dc row through
+       the shim at every corner.
+   * - 18
+     - No transistor-level figure saw the residue feedback: k = 0, 1 or -1 all passed
+       sine_tracking, and no row held rotation or conversion time.
+     - hides a fault of the technique
+     - The dc bench fits k from the integrator output at the end of each phase and prints the
+       residue span; project rows hold k within 0.93 to 1.05, rotation errors at 0, the
+       longest conversion within 40 ns and the span within 105 mV.
+     - Rows ``residue_gain``, ``rotation_errors``, ``conversion_time``, ``residue_span``
+       (through the shim while the kit's model stops the dc deck); Tcl tests of the k fit.
+   * - 19
+     - Trim bit 6 was selected by ``nor2(trim6, phib)`` and could move before phi opened the
+       series capacitor.
+     - costs trim_step_min
+     - Bit 6 takes phi through the inverting input of ``sg13g2_nor2b_1`` and moves after phi,
+       like bits 0 to 5. The smallest step at ss_cold stayed at the 63 to 64 pair
+       (``doc/failures.rst``).
+     - The trim bench prints the code pair of its smallest and largest step at every corner.
+   * - 20
+     - railp reconnected on the falling trk while the PMOS halves of the track switches still
+       conducted.
+     - costs dc margin at corners
+     - railp reaches vrefp through two PMOS in series, gated by trk and by an inverter behind
+       trkb.
+     - dc through the shim at every corner; ``doc/failures.rst``.
+   * - 21
+     - Two tracking-error figures disagreed (45 uV and 0.40 mV at ss_cold), and the track
+       switches had been left as they were on the smaller one.
+     - docs wrong
+     - One figure, the settle bench's ``track_error_mv`` (README results table). The track
+       switches stay unboosted: the error sits on the arrays' sample, so the SAR reads it
+       against an 88 mV LSB, and the residue dumps carry it as a first difference, which
+       shapes it out of the band.
+     - The settle bench at every corner and the crossed corners.
+   * - 22
+     - The SAR control used the project's own flip-flops and latches.
+     - departs from the specification
+     - ``sg13g2_dfrbp_1``, ``sg13g2_dfrbpq_1`` and ``sg13g2_dlhrq_1`` again; the MOSFET aim
+       is gone and the README keeps the count by block.
+     - The cell list of ``luazero_sar_logic``; rotation and conversion rows.
+   * - 23
+     - The output common mode rose with the swing at ss_cold, and the opamp's gain at the
+       full-scale state was never measured.
+     - costs swing near full scale
+     - Not mended. The swing bench holds the opamp at 0.73 V differential with the cmfb's dc
+       equivalent and finds the common mode within 7 mV of mid-scale at every corner, but the
+       gain at that state down to 47 % of mid-scale at ss_hot, because the first-stage
+       outputs have little room between their cascodes (``doc/failures.rst``).
+     - Row ``fullscale_gain`` (pending); the dc bench prints the output common mode and
+       extremes at every corner.
+   * - 24
+     - At ss_cold the SAR misjudged by more than one LSB.
+     - costs swing and in-band noise
+     - The comparator was clocked before its inputs had settled. The comparator clock now waits
+       three delays after each capture and two after phs, and the NMOS reference switches and
+       the compare switches are wider (``doc/failures.rst``).
+     - Row ``quantizer_code_errors`` of the quantizer bench at every corner; the dc bench's
+       residue span.

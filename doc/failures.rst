@@ -51,8 +51,17 @@ Track and reference switches conducted together
 
 The first SAR array turned its reference switches off one gate delay after the track
 transmission gates turned on, so at every start of phase I the opamp outputs were shorted to
-vrefp or vrefn for about 100 ps. The reference switches are now released by
+vrefp or vrefn for about 100 ps. The reference switches were then released by
 ``nor(trk, trke)``, from the early edge of tracking to its late edge.
+
+That break-before-make was lost when the arrays moved to local reference rails. The rail
+switches opened on trk and trkb while every bit was forced to 1, but at the end of phase I
+railp reconnected to vrefp on the falling trk, one inverter delay before trkb turned off the
+PMOS halves of the track switches, so outp was pulled towards 0.93 V through the array just
+before Cs opened. railp now reaches vrefp through two PMOS in series: one gated by trk opens
+the rail as soon as tracking starts, and one gated by an inverter behind trkb closes it only
+after both halves of every track switch are off. railn reconnects on trkb itself, which turns
+the PMOS halves off on the same edge, after trk has turned the NMOS halves off.
 
 Tracking error read past the sampling edge
 ------------------------------------------
@@ -60,7 +69,8 @@ Tracking error read past the sampling edge
 At ff_cold the early phase I falls only 25 ps before phase I, closer than the 0.1 ns grid of the
 settle bench's record, so the bench read the array bottom plates after they had left the
 outputs and reported 410 mV. It now reads the tracking error 1 ns before the sampling edge
-(45 uV at ss_cold). The 25 ps between the two edges at ff_cold was thin for bottom-plate sampling.
+(0.44 mV at ss_cold on a 200 mV step, ``signoff sim`` of the settle bench on the cells of this
+issue; an earlier figure of 45 uV in these notes was stale). The 25 ps between the two edges at ff_cold was thin for bottom-plate sampling.
 The clock generator that replaced that cell leads by at least 0.37 ns at ff_cold (clockgen
 bench, schematic).
 
@@ -220,3 +230,83 @@ and ss_cold and of the trim bench at ss_cold converge without gmin or source ste
 trim step at ss_cold from 0.2016 to 0.2034 mV. The dc and sine decks still hold trim6 on its own
 source from time zero. Their operating points converged without a fallback, and any change to
 those decks moves their stops.
+
+The dc window read the loop's own start-up
+------------------------------------------
+
+The 128-clock window of dc_accuracy began at the first code after reset release. Over N clocks
+the loop gives the sum of x - y as w[N] - w[0] less the residue terms, so the integrator's
+charge-up from zero cost about 0.3 V / 128 = 2.3 mV, and an ideal loop read 297.69 mV, the
+0.385 % FS that the tt run had reported. The window now starts 16 clocks after reset release
+(later if start-up is later), and start-up needs every 16-clock window from there on to hold two
+different codes and a mean within 20 mV of the input, so a loop stuck on code 11, 8 mV from
+0.3 V, fails. The same tt record of the earlier cells then reads 0.042 % FS (scratch run through
+the shim, schematic).
+
+The SAR misjudged at ss_cold
+----------------------------
+
+Through the shim with +0.3 V in, the residue at ss_cold spanned about 1.7 LSB and the codes
+jumped between 9 and 13. The quantizer bench, which drives the arrays with 46 known levels
+(every code-band centre and a quarter LSB either side of every threshold), gave 19 wrong codes
+at ss_cold and 2 at tt (through the shim, schematic). The comparator was clocked before its
+inputs had settled, for three reasons:
+
+- The next comparator clock followed a capture by one delay cell and the comparator's reset,
+  about 1 ns at ss_cold, while an MSB bottom plate took about 4 ns to fall from 0.92 to 0.30 V
+  through its NMOS reference switch, whose source sits on vrefn (0.27 V) and gets little gate
+  drive at ss_cold.
+- The first decision came 0.4 ns after phs, while the bottom plates were still leaving the
+  tracked level for the code 1000.
+- The 0.5 um switches between the top plates and the comparator inputs delayed those inputs
+  by about 1 ns.
+
+The comparator clock now falls one more delay cell after the capture, so three delays and the
+comparator reset separate a capture from the next decision, and the first decision waits two
+delay cells after phs. The NMOS reference switches and the railn switch are three times wider
+and the compare switches four times. The quantizer bench gives no wrong code at tt, ss_hot,
+ss_cold and ff_cold, and the longest conversion grew from 9.8 to 12.9 ns at tt and is 20.0 ns at
+ss_hot (through the shim, schematic). The kit's model stops the quantizer deck as it stops the
+dc deck, so its row stands pending with a 'tool:' reason and CI holds it through the shim at
+tt.
+
+Trim bit 6 kept its smallest step at ss_cold
+--------------------------------------------
+
+Bit 6 now moves on phi like the other bits (finding 19), but the smallest step at ss_cold is
+still the 63 to 64 pair, 0.204 mV against the next smallest of 0.223 mV at 95 to 96 (trim bench,
+``signoff sim``, schematic), so the early move was not what made it small. Each bit is one
+capacitor whose length makes it exactly 2^b units with the kit's typical area and perimeter
+terms; at the capacitor corners those terms scale apart, so the 64-unit capacitor no longer
+matches the sum of the six below it. Unit capacitors for every bit would hold the ratio at
+every corner. The row is met at every corner, with 4 uV to spare at ss_cold.
+
+Integrator gain at its full-scale state
+---------------------------------------
+
+The swing bench holds the opamp with its phase-I load open-loop at dc, with the switched-
+capacitor cmfb replaced by its dc equivalent (cmc sits vcm - vbp below the output common mode),
+and reads the differential gain where the output is 0.73 V differential, the largest state the
+loop reaches at full scale, against the gain at zero. It reads 81.0 % at tt, 46.9 % at ss_hot,
+93.3 % at ss_cold and 97.1 % at ff_cold (``signoff sim``, schematic), with the output common mode
+within 7 mV of its mid-scale value everywhere. The common-mode rise that the review saw at
+ss_cold comes from the switched cmfb while it converts, not from the dc loop.
+
+The gain falls because the first stage runs out of room. The output stage has a gain of only
+about 9 (its PMOS current sources have l = 0.13 um), so a 0.37 V swing on one output needs
+about 41 mV on the first-stage output behind it, and at ss_hot that output has about 80 mV
+between the NMOS cascode's triode edge and the PMOS cascode's, whose gate sits on ground. Four
+attempts, none kept (``signoff sim`` of the swing bench in scratch copies):
+
+- The output common mode set 50 and 80 mV lower in the bench: 56.6 and 56.1 % at ss_hot.
+- The output PMOS at l = 0.26 um (160 to 240 um wide): the gain at mid-scale rose by about
+  6 dB, but the density no longer matched the vbp diode and the common mode moved up by 24 to
+  63 mV, so the ratio fell to 25 to 35 % at ss_hot.
+- First-stage loads and output NMOS twice as wide, to lower the first-stage output: the NMOS
+  cascodes went into triode, 39.8 % at ss_hot.
+- Every PMOS mirrored from vbp at l = 0.26 um, with the diode: the operating points moved
+  (vcmi among them), 49.1 % at ss_hot and 65.0 % at ss_cold.
+
+The row ``fullscale_gain`` stands pending with these figures. A mend needs an output stage
+with more gain, or a first stage with more room, and the stability and settling rows taken
+again after it.

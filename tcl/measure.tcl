@@ -9,6 +9,20 @@ proc measure::fail {message} {
     return -code error -level 2 -errorcode MEASURE $message
 }
 
+# one figure line as signoff reads it
+proc measure::say {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+# one column of a read_wrdata dict, failing by name when it is missing
+proc measure::column {data name {file record}} {
+    if {![dict exists $data $name]} {
+        fail "$file has no column $name"
+    }
+    return [dict get $data $name]
+}
+
 # input checks
 
 proc measure::finite {value} {

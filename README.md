@@ -130,14 +130,13 @@ every corner through the shim would add six runs of about an hour each.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy
-and pytest for the bench scripts and their tests, Tcl 8.6 with tcllib (tcltest) for the
-scripts in Tcl and their tests, a C compiler for the simulator aid below, and `signoff`, the
-sign-off command installed on the project's machines. The last line that `signoff run` prints
-is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands
-in `signoff/pending`. The bench post-processing and the measurements are still in Python; their
-move to Tcl is open work. The shim is C because ngspice loads models only as
-compiled OSDI objects, which Tcl cannot provide.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcllib
+(tcltest) for the bench post-processing, the measurements and their tests, Python 3 with numpy
+and pytest for the bench scripts that are still in Python (settle, stability, sine), a C compiler
+for the simulator aid below, and `signoff`, the sign-off command installed on the project's
+machines. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. The shim is C because
+ngspice loads models only as compiled OSDI objects, which Tcl cannot provide.
 
 ## Simulator aid: the Newton-limiting shim
 
@@ -151,14 +150,37 @@ and reports each clamped evaluation as limited, so ngspice cannot accept an iter
 clamped. It counts the clamped evaluations and the accepted time points whose last evaluation
 was clamped (which must be zero), and notes the lowest and highest iterate it saw.
 
-`make limshim` builds it (`build/limshim/limshim.osdi`) and runs the dc and sine decks at tt
-through it, outside signoff, with `sim/limshim/rundeck.tcl`: the same deck, cells, corner
-libraries and options as `signoff sim` (the header is tested against two that signoff wrote,
-`tests/fixtures/`), then the bench's own post script. It prints the figures and the shim's
-counts and fails when a run stops, a post script fails, the report is missing or an accepted
-point was clamped. `make check` runs it beside `signoff run`. Its figures stand in for the rows
-that the simulator cannot reach (pending rows whose reason starts with 'tool:'); they are not a
-sign-off. `make limshim-run BENCH=trim CORNER=ss_cold` runs any bench at any corner the same way.
+`sim/limshim/rundeck.tcl` runs one bench at one corner through it, outside signoff: the same
+deck, cells, corner libraries and options as `signoff sim` (the header is tested against two
+that signoff wrote, `tests/fixtures/`), then the bench's own post script. After the figures it
+holds each one to the `[[spec]]` rows of `signoff/luazero.limits.toml` and
+`signoff/luazero.toml` and prints a line per row with its value, limit and verdict. At a
+locked corner a row applies when it has no corners list or names that corner; at a crossed
+corner only the rows without a corners list apply. A row that applies but is not met, or whose
+figure was not printed, fails the run, and so do a stopped run, a failed post script, a missing
+or garbled report and an accepted clamped point. The exception is a row listed in
+`signoff/pending` with a reason that does not start with 'tool:', which is printed as a listed
+miss. The rows pending for a 'tool:' reason stand in the list because signoff cannot simulate
+their decks, so the shim's runs must meet them. Stretch rows are printed and never gate. The
+shim's figures stand in for those rows; they are not a sign-off.
+
+| command | what it runs through the shim |
+|---|---|
+| `make limshim` | dc, sine and quantizer at tt, one process each; `make check` runs it beside `signoff run` |
+| `make limshim-corners` | dc at ss_hot, ss_cold and ff_cold, one process each |
+| `make crossed` | the block benches in `CROSSED_BENCHES` at every corner of `sim/crossed_corners.toml`, `CROSSED_JOBS` at a time, with a summary |
+| `make limshim-run BENCH=trim CORNER=ss_cold` | one bench at one corner, locked or crossed |
+
+The dc deck at the other three corners is a make target of its own and not part of CI. With the
+four signoff runs of every bench, the planted faults and the tt runs through the shim, the three
+more dc runs would take CI past 100 minutes on the 8-core machine (each is about 40 CPU-minutes
+and signoff keeps every core busy for most of the run). The README's results table gives their
+figures with the commit they ran on.
+
+The crossed corners are ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, sf and fs at typical,
+ss with bcs passives and ff with wcs passives. The kit's `cornerDIO.lib` has no sf or fs
+section, so those two corners use the typical diodes. `make crossed` runs outside CI because
+the trim bench alone takes 20 CPU-minutes or more a corner.
 
 ## Use
 
@@ -177,10 +199,12 @@ On a fresh machine these two commands do all the set-up:
 |---|---|
 | `cells/` | one subcircuit per block; `luazero.spice` is the top level that benches include |
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
-| `python/luazero/measure.py` | the measurements (sampling, sinc3 tracking, phase margin, settling, trim steps) |
-| `tests/unit/` | unit tests of the measurements; `tests/cases/` holds their hand-written inputs |
-| `tests/tcl/` | tcltest tests of the Tcl scripts and of the shim on one kit NMOS (`make test`); `tests/fixtures/` holds run headers that signoff wrote |
-| `sim/limshim/` | the Newton-limiting shim (C) and the Tcl script that runs a deck through it |
+| `tcl/measure.tcl` | the measurements in Tcl (wrdata reading, sampling, codes, start-up, dc window, residue gain and span, rotation, conversion time, trim steps) |
+| `python/luazero/measure.py` | the measurements still in Python (sinc3 tracking, phase margin, settling) |
+| `tests/tcl/` | tcltest tests of the Tcl scripts, the row checks of the shim runner and the shim on one kit NMOS; `tests/fixtures/` holds run headers that signoff wrote |
+| `tests/unit/` | pytest tests of the Python measurements; `tests/cases/` holds hand-written inputs of both |
+| `sim/limshim/` | the Newton-limiting shim (C) and the Tcl scripts that run a deck through it and hold its rows |
+| `sim/crossed_corners.toml` | the crossed corners, outside the locked set |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review findings and design failures |
