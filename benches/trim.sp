@@ -2,6 +2,10 @@ trim DAC steps on the integrator, every code, input shorted
 .param tclk=312.5n tramp=1u tfirst={6.5*tclk} ngroups=33
 .param tstop={tfirst + (6*ngroups + 1)*tclk}
 
+* Each step is a 0.3 mV change of the output over one clock, while reltol 1e-3 lets the outputs
+* err by about 0.6 mV: at ff_cold one clock of code 126 read 0.3 mV off. 1e-4 holds the steps.
+.option reltol=1e-4
+
 * supplies and references
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vdig0 vdig 0 pwl(0 0 {tramp} {vdig})
