@@ -45,50 +45,52 @@ cpar_bp6 bp6 vss 12.52f
 cpar_bn6 bn6 vss 12.52f
 
 * bottom-plate drivers between the references: code in i, code 64 in s
+* The nmos drivers have their sources on vrefn and little gate drive at ss_cold; at 0.3 um the
+* 63 to 64 step read 0.198 mV there, so they are three times wider.
 xsel0 sel0 phi trim0 vdig vss sg13g2_nand2_1
 xselb0 selb0 sel0 vdig vss sg13g2_inv_1
 xmpp0 bp0 sel0 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn0 bp0 sel0 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn0 bp0 sel0 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp0 bn0 selb0 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn0 bn0 selb0 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn0 bn0 selb0 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xsel1 sel1 phi trim1 vdig vss sg13g2_nand2_1
 xselb1 selb1 sel1 vdig vss sg13g2_inv_1
 xmpp1 bp1 sel1 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn1 bp1 sel1 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn1 bp1 sel1 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp1 bn1 selb1 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn1 bn1 selb1 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn1 bn1 selb1 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xsel2 sel2 phi trim2 vdig vss sg13g2_nand2_1
 xselb2 selb2 sel2 vdig vss sg13g2_inv_1
 xmpp2 bp2 sel2 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn2 bp2 sel2 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn2 bp2 sel2 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp2 bn2 selb2 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn2 bn2 selb2 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn2 bn2 selb2 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xsel3 sel3 phi trim3 vdig vss sg13g2_nand2_1
 xselb3 selb3 sel3 vdig vss sg13g2_inv_1
 xmpp3 bp3 sel3 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn3 bp3 sel3 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn3 bp3 sel3 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp3 bn3 selb3 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn3 bn3 selb3 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn3 bn3 selb3 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xsel4 sel4 phi trim4 vdig vss sg13g2_nand2_1
 xselb4 selb4 sel4 vdig vss sg13g2_inv_1
 xmpp4 bp4 sel4 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn4 bp4 sel4 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn4 bp4 sel4 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp4 bn4 selb4 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn4 bn4 selb4 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn4 bn4 selb4 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xsel5 sel5 phi trim5 vdig vss sg13g2_nand2_1
 xselb5 selb5 sel5 vdig vss sg13g2_inv_1
 xmpp5 bp5 sel5 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmpn5 bp5 sel5 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmpn5 bp5 sel5 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 xmnp5 bn5 selb5 vrefp vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnn5 bn5 selb5 vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xmnn5 bn5 selb5 vrefn vss sg13_lv_nmos w=0.9u l=0.13u
 * bit 6 selects the opposite rail in phase s, so it takes phi through the cell's inverting
 * input: it moves after phi has opened the series capacitors, like bits 0 to 5
 xsel6 sel6 trim6 phi vdig vss sg13g2_nor2b_1
 xselb6 selb6 sel6 vdig vss sg13g2_inv_1
 xmpp6 bp6 sel6 vrefp vdd sg13_lv_pmos w=1u l=0.13u  $ drives at most 0.23 pf, settles within a phase
-xmpn6 bp6 sel6 vrefn vss sg13_lv_nmos w=0.5u l=0.13u
+xmpn6 bp6 sel6 vrefn vss sg13_lv_nmos w=1.5u l=0.13u
 xmnp6 bn6 selb6 vrefp vdd sg13_lv_pmos w=1u l=0.13u
-xmnn6 bn6 selb6 vrefn vss sg13_lv_nmos w=0.5u l=0.13u
+xmnn6 bn6 selb6 vrefn vss sg13_lv_nmos w=1.5u l=0.13u
 * estimated wire loads of the select nets: each runs about 20 um from its gate to
 * the switch pair beside its capacitor group (0.15 ff/um of metal 2)
 cpar_sel0 sel0 vss 3f

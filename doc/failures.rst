@@ -212,8 +212,14 @@ At ff_cold the steps between adjacent trim codes spread from 0.144 to 0.452 mV i
 run, where tt gave 0.290 to 0.319 mV. After the trim DAC's select nets got their wire loads
 (3 fF each, gate nets that carry no charge to the summing node) a ``signoff sim`` run at ff_cold
 read 0.284 to 0.395 mV, and ss_cold read 0.202 to 0.352 mV, 1.6 uV above the 0.2 mV row. The
-cause of the earlier spread is not found; a change this small moving the step by half suggests
-a numerical effect in the bench's reading of single clocks, which the corner work must settle.
+cause of the earlier spread was not found then.
+
+It was numerical. In the clean-clone run of ea6b22d the ff_cold steps read 0.0023 and 0.606 mV
+on either side of code 126, with every other step near 0.3 mV: the output change over that one
+clock was 0.3 mV off. Each step is a 0.3 mV change of a differential output that sits a few
+hundred millivolts from zero, and ngspice's default reltol of 1e-3 lets each output err by
+about 0.6 mV. The trim deck now sets ``.option reltol=1e-4``, and the same ff_cold run reads
+0.287 to 0.329 mV (``signoff sim``, schematic, 15 minutes of wall time beside other runs).
 
 Settle and trim benches started from a fallback operating point
 ---------------------------------------------------------------

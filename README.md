@@ -24,15 +24,16 @@ devices, cap_cmim and sg13g2_stdcell cells.
 
 ## Status
 
-Every block, the top level `cells/luazero.spice` and six benches exist. The stability, settle,
-clock generator and trim benches run to the end at every corner they were tried at. The whole
-modulator converts at tt, but ngspice 45 applies no Newton limiting to the kit's PSP103, and the
-dc and sine decks stop with 'timestep too small' on the first step after a clock edge before
-their records end (`doc/failures.rst`). Run through the project's Newton-limiting shim (see
-"Simulator aid" below), the same decks at tt complete and meet dc_accuracy, startup,
-sine_tracking and power; those rows stand in `signoff/pending` with reasons that start with
-'tool:', and `make check` prints the shim's figures. The other corners of the transistor rows,
-the loop model, the calibration logic and the drawn opamp stand in `signoff/pending` too.
+Every block, the top level `cells/luazero.spice` and the benches of the transistor rows exist,
+all as schematics. The whole modulator converts at every locked corner. With the kit's PSP103,
+to which ngspice 45 applies no Newton limiting, the sine deck and the dc deck at tt run to the
+end under `signoff run`, but the dc deck at the other corners and the quantizer deck stop with
+'timestep too small' (`doc/failures.rst`). Those rows stand in `signoff/pending` with reasons
+that start with 'tool:', and the same decks run through the project's Newton-limiting shim
+(see "Simulator aid" below) stand in for them: `make check` holds dc and quantizer at tt to
+their rows, and `make limshim-corners` runs dc at the other corners. The opamp's gain at the
+full-scale state (row `fullscale_gain`), the loop model, the calibration logic and the drawn
+opamp stand in `signoff/pending` too.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
