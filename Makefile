@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= dc
 CORNER ?= tt
 # benches run through the Newton-limiting shim, at typical (README, "Simulator aid")
-SHIM_BENCHES ?= dc quantizer
+SHIM_BENCHES ?= dc sine quantizer
 LIMSHIM := build/limshim/limshim.osdi
 # the dc deck at the other locked corners, and the benches run at the crossed corners
 SHIM_CORNERS ?= ss_hot ss_cold ff_cold

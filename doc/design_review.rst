@@ -165,9 +165,12 @@ Findings of the review of the first landing
    * - 15
      - Loop gain 57 dB at ss_hot, common-mode loop gain about 9 dB.
      - may cost accuracy or swing
-     - None yet. The dc bench at ss_hot and its output common mode decide it with the
-       corner runs.
-     - dc_accuracy at ss_hot (pending with the other corners).
+     - None needed for the dc rows. Through the shim the dc deck reads 0.156 % FS at ss_hot and
+       ff_cold against 0.042 % at tt and ss_cold, inside the 0.5 % row, and the output common
+       mode stays within 0.599 to 0.603 V at ss_hot (``make limshim-corners`` on the cells of
+       ea6b22d). The common-mode loop gain is still about 9 dB; at ss_cold the output common
+       mode sits at 0.640 to 0.651 V while converting.
+     - dc_accuracy and the dc bench's output common mode at every corner (README).
    * - 16
      - In reset at ss_cold the integrator outputs sat 150 mV apart, because the mid-rail output
        short had too little gate drive.
@@ -213,8 +216,8 @@ Findings of the review of the converting modulator
        series capacitor.
      - costs trim_step_min
      - Bit 6 takes phi through the inverting input of ``sg13g2_nor2b_1`` and moves after phi,
-       like bits 0 to 5. The smallest step at ss_cold stayed at the 63 to 64 pair
-       (``doc/failures.rst``).
+       like bits 0 to 5. The smallest step at ss_cold stayed at the 63 to 64 pair until the
+       trim DAC's NMOS drivers were made three times wider (``doc/failures.rst``).
      - The trim bench prints the code pair of its smallest and largest step at every corner.
    * - 20
      - railp reconnected on the falling trk while the PMOS halves of the track switches still
@@ -242,10 +245,12 @@ Findings of the review of the converting modulator
      - The output common mode rose with the swing at ss_cold, and the opamp's gain at the
        full-scale state was never measured.
      - costs swing near full scale
-     - Not mended. The swing bench holds the opamp at 0.73 V differential with the cmfb's dc
-       equivalent and finds the common mode within 7 mV of mid-scale at every corner, but the
-       gain at that state down to 47 % of mid-scale at ss_hot, because the first-stage
-       outputs have little room between their cascodes (``doc/failures.rst``).
+     - Not mended. In the dc run at ss_cold the output common mode moves by 11 mV (0.640 to
+       0.651 V) and the highest output is 0.887 V. The swing bench holds the opamp at 0.73 V
+       differential with the cmfb's dc equivalent: the common mode stays within 7 mV of
+       mid-scale at every corner, but the gain at that state falls to 47 % of mid-scale at
+       ss_hot, because the first-stage outputs have little room between their cascodes
+       (``doc/failures.rst``).
      - Row ``fullscale_gain`` (pending); the dc bench prints the output common mode and
        extremes at every corner.
    * - 24

@@ -279,13 +279,23 @@ tt.
 Trim bit 6 kept its smallest step at ss_cold
 --------------------------------------------
 
-Bit 6 now moves on phi like the other bits (finding 19), but the smallest step at ss_cold is
-still the 63 to 64 pair, 0.204 mV against the next smallest of 0.223 mV at 95 to 96 (trim bench,
-``signoff sim``, schematic), so the early move was not what made it small. Each bit is one
-capacitor whose length makes it exactly 2^b units with the kit's typical area and perimeter
-terms; at the capacitor corners those terms scale apart, so the 64-unit capacitor no longer
-matches the sum of the six below it. Unit capacitors for every bit would hold the ratio at
-every corner. The row is met at every corner, with 4 uV to spare at ss_cold.
+Bit 6 now moves on phi like the other bits (finding 19), but the smallest step at ss_cold was
+still the 63 to 64 pair, 0.204 mV, and 0.198 mV once the trim deck ran at reltol 1e-4 (``signoff
+sim``, schematic). The capacitor ratios do not explain it: the kit scales the mim's area term by
+10 % at the capacitor corners and leaves its perimeter term, which moves the 63 to 64 step by
+only +1.6 % of a unit at wcs. At code 63 bit 6 swings down while bits 0 to 5 swing up, each
+through its own NMOS driver to vrefn, and those drivers have their sources on vrefn (0.27 V) and
+little gate drive at ss_cold, as the SAR arrays' did. Three variants were run at ss_cold (scratch
+copies, ``signoff sim``): reset switches of the series capacitor three times wider alone gave
+0.151 mV at 63; the NMOS drivers three times wider gave 0.226 mV at 91, and both together 0.219
+mV at 95. The drivers are now three times wider.
+
+A smaller effect remains at ss_cold alone. The mean step falls with the code's place in its
+group of four, from 0.337 to 0.314, 0.288 and, across the group boundary, 0.252 mV, while
+ff_cold reads 0.293 to 0.304 mV at every place. Something settles over a few clocks after each
+reset at ss_cold. In operation the trim code is static, where such a memory scales every step
+alike, so it costs the bench's reading of single clocks more than the calibration. Its cause is
+not found.
 
 Integrator gain at its full-scale state
 ---------------------------------------
@@ -295,8 +305,11 @@ capacitor cmfb replaced by its dc equivalent (cmc sits vcm - vbp below the outpu
 and reads the differential gain where the output is 0.73 V differential, the largest state the
 loop reaches at full scale, against the gain at zero. It reads 81.0 % at tt, 46.9 % at ss_hot,
 93.3 % at ss_cold and 97.1 % at ff_cold (``signoff sim``, schematic), with the output common mode
-within 7 mV of its mid-scale value everywhere. The common-mode rise that the review saw at
-ss_cold comes from the switched cmfb while it converts, not from the dc loop.
+within 7 mV of its mid-scale value everywhere. In the whole circuit at ss_cold (dc deck through
+the shim, cells of ea6b22d) the output common mode sits at 0.640 to 0.651 V while converting,
+where the review had seen 0.591 to 0.667 V: it moves by 11 mV with the swing and sits about
+45 mV above vcm, an offset that the switched cmfb leaves at ss_cold. The highest output there
+is 0.887 V, 0.19 V below the supply.
 
 The gain falls because the first stage runs out of room. The output stage has a gain of only
 about 9 (its PMOS current sources have l = 0.13 um), so a 0.37 V swing on one output needs

@@ -26,11 +26,11 @@ devices, cap_cmim and sg13g2_stdcell cells.
 
 Every block, the top level `cells/luazero.spice` and the benches of the transistor rows exist,
 all as schematics. The whole modulator converts at every locked corner. With the kit's PSP103,
-to which ngspice 45 applies no Newton limiting, the sine deck and the dc deck at tt run to the
-end under `signoff run`, but the dc deck at the other corners and the quantizer deck stop with
-'timestep too small' (`doc/failures.rst`). Those rows stand in `signoff/pending` with reasons
-that start with 'tool:', and the same decks run through the project's Newton-limiting shim
-(see "Simulator aid" below) stand in for them: `make check` holds dc and quantizer at tt to
+to which ngspice 45 applies no Newton limiting, the dc, sine and quantizer decks stop with
+'timestep too small' before their records end, at a point that moves with any change of the
+netlist (`doc/failures.rst`). Those rows stand in `signoff/pending` with reasons that start
+with 'tool:', and the same decks run through the project's Newton-limiting shim (see
+"Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer at tt to
 their rows, and `make limshim-corners` runs dc at the other corners. The opamp's gain at the
 full-scale state (row `fullscale_gain`), the loop model, the calibration logic and the drawn
 opamp stand in `signoff/pending` too.
@@ -86,14 +86,14 @@ its main phase.
 
 ## Size and CPU time
 
-The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells flattened):
+The whole circuit has 1,130 MOSFETs (counted from the subcircuits, standard cells flattened):
 
 | block | MOSFETs |
 |---|---|
-| luazero_sar_logic | 378 |
-| luazero_sar_array, three | 276 |
+| luazero_sar_logic | 534 |
+| luazero_sar_array, three | 285 |
 | luazero_sampler | 78 |
-| luazero_trim_dac | 76 |
+| luazero_trim_dac | 78 |
 | luazero_clockgen | 58 |
 | luazero_comparator | 29 |
 | luazero_opamp | 29 |
@@ -101,33 +101,19 @@ The whole circuit has 963 MOSFETs (counted from the subcircuits, standard cells 
 | top-level reset and clock gates | 10 |
 | luazero_bias | 9 |
 
-The dc deck at tt through the shim (`make limshim`, schematic) took 3,596 CPU-s of analysis
-in the `.ci/run` of commit cbcc90e for the 2 us supply ramp, the reset and 145 clocks. That is
-about 25 CPU-s a clock with the ramp and reset counted in, while the sign-off runs filled the
-other cores of the 8-core machine. The sine deck took 3,537 CPU-s. In the run of commit 14a101f,
-with one more ngspice job on the machine for its first 40 minutes, the same decks took 3,882 and
-3,908 CPU-s.
-
-At ss_cold two scratch runs of the same dc deck through the shim (schematic, the cells of
-14a101f, both at once on an otherwise idle machine) ran 4 and 20 clocks after reset and took
-205.7 and 654.5 CPU-s by their logs, so 28 CPU-s a clock. Both converted (codes 8 to 13 around
-the ideal 10.9) with no accepted time point clamped.
+The SAR logic holds the kit's `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_1` and `sg13g2_dlhrq_1` cells
+for its register, role ring and output latches, and four `sg13g2_dlygate4sd3_1` cells that time
+the comparator clock.
 
 Each iteration evaluates the model of every MOSFET, so the cost follows the MOSFET count and the
-number of iterations. A short scratch run at tt (the ramp, reset and 21 clocks, `rusage all`)
-spent 92 % of its analysis time loading the matrix, at 4.5 iterations an accepted-or-rejected
-time point and 27 % of the time points rejected. A run of 8 clocks after reset gave 389 accepted
-time points a clock. About 200 of them fall in the 10 ns after the rising clock edge, where the
-SAR converts and the phases change, 75 in the settling tail behind it and 76 at the falling
-clock edge. With the kit's flip-flops and latches in the SAR logic the same 21 clocks took 16 %
-more CPU time. The aim is 15 CPU-s a clock (`signoff/pending`, cpu_per_clock).
-
-A clean-clone `.ci/run` of commit 14a101f (empty HOME, `../shared` beside it, 8 cores) took
-3,916 s of wall time and ended SIGNOFF OPEN, with exit 0. The specification rows took 2,982 s,
-the planted fault 50 s and the unit tests a few seconds, with the shim's dc and sine runs
-(3,885 s and 3,911 s) beside them, which set the wall time. One more ngspice job ran on the
-machine for the first 40 minutes. The run of commit cbcc90e took 3,606 s. The whole circuit at
-every corner through the shim would add six runs of about an hour each.
+number of iterations. ngspice's 'Total analysis time' is elapsed time, so the CPU figures here
+come from the operating system. At ss_cold two scratch runs of the dc deck through the shim on
+the cells of commit 2aa1fec, 4 and 20 clocks after reset, took 109.9 and 376.0 CPU-s
+(`/usr/bin/time`, user time, beside a clean-clone CI run), so 16.6 CPU-s for each clock after
+reset. At tt the whole dc deck through the shim took 2,421 s of analysis for the 2 us supply
+ramp, the reset and 145 clocks in the clean-clone run of commit ea6b22d, at full priority on a
+core of its own, which is about 16.7 CPU-s a clock with the ramp and reset counted in. The aim
+is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
 
 ## Tools
 
@@ -172,11 +158,11 @@ shim's figures stand in for those rows; they are not a sign-off.
 | `make crossed` | the block benches in `CROSSED_BENCHES` at every corner of `sim/crossed_corners.toml`, `CROSSED_JOBS` at a time, with a summary |
 | `make limshim-run BENCH=trim CORNER=ss_cold` | one bench at one corner, locked or crossed |
 
-The dc deck at the other three corners is a make target of its own and not part of CI. With the
-four signoff runs of every bench, the planted faults and the tt runs through the shim, the three
-more dc runs would take CI past 100 minutes on the 8-core machine (each is about 40 CPU-minutes
-and signoff keeps every core busy for most of the run). The README's results table gives their
-figures with the commit they ran on.
+The dc deck at the other three corners is a make target of its own and not part of CI. A
+clean-clone run without them took 58 minutes, with all 8 cores busy through its 51 minutes of
+specification rows, and each of the three runs costs about 45 CPU-minutes at full priority, so
+with them CI would take an estimated 80 to 100 minutes of its 120. That was not tried, and the
+results table gives their figures with the commit they ran on.
 
 The crossed corners are ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, sf and fs at typical,
 ss with bcs passives and ff with wcs passives. The kit's `cornerDIO.lib` has no sf or fs
