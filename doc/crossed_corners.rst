@@ -3,8 +3,9 @@ Crossed corners
 
 The locked corners pair slow devices with the low supply and fast devices with the high one.
 The specification's ranges also allow the crossings below, and each block's shortest bench was
-run once at each of them through the Newton-limiting shim (``make crossed``, schematic, the
-cells of commit afbb08f, which the later commits of this issue leave unchanged). The corners
+run once at each of them through the Newton-limiting shim (``make crossed``, schematic). The
+trim bench ran on the cells of commit 2aa1fec, the others on those of ea6b22d, which differ
+only in the trim DAC's narrower NMOS drivers, part of the phase-I load. The corners
 are defined in ``sim/crossed_corners.toml`` and are not part of CI.
 
 .. list-table::
@@ -150,7 +151,14 @@ Results
      - 46.9
      - 97.1
      - at least 90 (pending)
-TRIMROWS
+   * - trim step, smallest to largest (mV)
+     - 0.229 to 0.349
+     - 0.259 to 0.321
+     - 0.292 to 0.308
+     - 0.290 to 0.314
+     - 0.250 to 0.364
+     - 0.288 to 0.330
+     - 0.2 to 0.5
 
 Every row that holds at the locked corners holds at the crossings, but for the full-scale gain,
 which stands pending from the locked corners already (``doc/failures.rst``).

@@ -120,6 +120,12 @@ moved the stop. The stop is the simulator's missing limiting, not the circuit: t
 need the whole record stand in ``signoff/pending`` with reasons that start with 'tool:', and the
 shim's runs in ``make check`` give their figures.
 
+The stop points keep moving with the netlist. In the clean-clone run of ea6b22d the sine deck
+ran to the end under signoff (0.124 % FS, 183 uW) and the dc deck at tt was still running when
+its 40 minutes ended, so the sine rows left the pending list and the dc deck got 75 minutes. The
+trim DAC's wider drivers (2aa1fec) then stopped the sine deck at 15.47 us again, and the sine
+rows went back on the list with the shim's sine run back in CI.
+
 The comparator inputs, which floated after the last decision and were kicked 0.4 V below
 ground by the input pair's reset, are now held at vcmi outside phase S. That change alone did
 not move the stop.
@@ -272,9 +278,11 @@ comparator reset separate a capture from the next decision, and the first decisi
 delay cells after phs. The NMOS reference switches and the railn switch are three times wider
 and the compare switches four times. The quantizer bench gives no wrong code at tt, ss_hot,
 ss_cold and ff_cold, and the longest conversion grew from 9.8 to 12.9 ns at tt and is 20.0 ns at
-ss_hot (through the shim, schematic). The kit's model stops the quantizer deck as it stops the
-dc deck, so its row stands pending with a 'tool:' reason and CI holds it through the shim at
-tt.
+ss_hot (through the shim, schematic). In the whole circuit at ss_cold the residue now spans
+94.0 mV, from -3.3 to 90.7 mV, and the largest integrator state is 477 mV (dc deck through the
+shim, ``make limshim-corners`` on the cells of ea6b22d). The kit's model stops the quantizer
+deck as it stops the dc deck, so its row stands pending with a 'tool:' reason and CI holds it
+through the shim at tt.
 
 Trim bit 6 kept its smallest step at ss_cold
 --------------------------------------------

@@ -42,47 +42,72 @@ capacitor plate and latch has a path to a defined level.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), all from the clean-clone `.ci/run` of
-commit 14a101f: the sign-off runs of `signoff run` as their benches printed them, and the dc
-and sine figures from the `make limshim` runs beside it (the same decks through the
-Newton-limiting shim, outside signoff, not a sign-off). The run of commit cbcc90e, whose dc and
-sine decks and cells are the same, printed the same dc and sine figures.
-Rows that are not listed were not measured.
+Every figure is from the schematic (no block is drawn yet). The whole-circuit figures come from
+the dc deck through the Newton-limiting shim, outside signoff and not a sign-off: at tt from
+`make limshim` in the clean-clone `.ci/run` of commit 75bdb3a, at the other corners from
+`make limshim-corners` on the cells of commit ea6b22d (the trim DAC's NMOS drivers were widened
+after it, and at the dc bench's code 64 they do not switch). Every one of those runs had no
+accepted time point clamped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| dc_accuracy, +0.3 V in, through the shim (% FS) | 0.385 | | | | at most 0.5 |
-| mean output, 128 clocks (mV) | 297.69 | | | | 300 ideal |
-| startup, through the shim (clocks) | 0 | | | | at most 64 |
-| sine_tracking, through the shim (% FS) | 0.093 | | | | at most 0.5 |
-| power, through the shim (uW) | 180 | | | | at most 300 |
-| differential output at reset release (mV) | 0.0 | | | | |
-| output common mode at reset release (V) | 0.6002 | | | | |
-| longest SAR conversion (ns) | 10.01 | | | | |
-| phase_margin (deg) | 76.0 | 83.6 | 93.6 | 69.1 | at least 60 |
-| differential crossover (MHz) | 38.5 | 27.6 | 33.7 | 55.5 | |
-| differential DC loop gain (dB) | 59.2 | 57.0 | 65.7 | 59.7 | |
-| cm_phase_margin (deg) | 116.0 | 116.3 | 120.0 | 117.1 | at least 60 |
-| common-mode DC loop gain (dB) | 9.4 | 10.1 | 10.0 | 8.4 | |
-| settling to 0.1 % of 200 mV (ns) | 33.5 | 50.9 | 69.8 | 21.5 | at most 120 |
-| settle bench step (mV) | 199.78 | 199.64 | 199.80 | 199.93 | |
-| tracking error on the arrays (mV) | 0.0007 | 0.017 | 0.40 | 0.0005 | |
+| dc_accuracy, +0.3 V in (% FS) | 0.042 | 0.156 | 0.042 | 0.156 | at most 0.5 |
+| mean output, 128 clocks (mV) | 299.75 | 299.06 | 299.75 | 299.06 | 300 ideal |
+| startup (clocks) | 0 | 0 | 0 | 0 | at most 64 |
+| residue gain k | 0.9719 | 0.9812 | 0.9786 | 0.9620 | 0.93 to 1.05 (project row) |
+| residue span (mV) | 86.5 | 81.5 | 94.0 | 66.4 | at most 105 (project row) |
+| residue, lowest to highest (mV) | 2.8 to 89.3 | 3.9 to 85.3 | -3.3 to 90.7 | 19.8 to 86.3 | one LSB is 88 |
+| rotation errors | 0 | 0 | 0 | 0 | 0 (project row) |
+| longest SAR conversion (ns) | 13.0 | 20.0 | 18.1 | 9.0 | at most 40 (project row) |
+| largest integrator state (mV) | 460 | 441 | 477 | 439 |  |
+| output common mode while converting (V) | 0.599 to 0.603 | 0.599 to 0.602 | 0.640 to 0.651 | 0.600 to 0.603 | |
+| lowest / highest output (V) | 0.372 / 0.832 | 0.381 / 0.822 | 0.410 / 0.887 | 0.381 / 0.820 | |
+| differential output at reset release (mV) | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| output common mode at reset release (V) | 0.6002 | 0.6001 | 0.6082 | 0.6006 |  |
+
+The block figures come from `signoff run` in the same clean-clone run of 75bdb3a, as the
+benches printed them.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| phase_margin (deg) | 75.7 | 83.5 | 93.6 | 68.8 | at least 60 |
+| differential crossover (MHz) | 38.4 | 27.6 | 33.6 | 55.3 |  |
+| differential DC loop gain (dB) | 59.2 | 57.0 | 65.7 | 59.7 |  |
+| cm_phase_margin (deg) | 115.9 | 116.3 | 120.3 | 117.1 | at least 60 |
+| common-mode DC loop gain (dB) | 9.4 | 10.1 | 10.0 | 8.4 |  |
+| settling to 0.1 % of 200 mV (ns) | 33.4 | 50.8 | 69.9 | 21.4 | at most 120 |
+| settle bench step (mV) | 199.78 | 199.64 | 199.80 | 199.93 |  |
+| tracking error on the arrays (mV) | 0.0024 | 0.0235 | 0.4398 | 0.0010 |  |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.291 to 0.314 | 0.258 to 0.353 | 0.203 to 0.352 | 0.284 to 0.395 | 0.2 to 0.5 |
-| trim step over five mismatch samples (mV) | 0.272 to 0.342 | | | | 0.2 to 0.5 |
+| trim step, smallest to largest (mV) | 0.292 to 0.313 | 0.253 to 0.360 | 0.226 to 0.354 | 0.287 to 0.330 | 0.2 to 0.5 |
+| code pairs of the smallest / largest step | 123-124 / 31-32 | 2-3 / 3-4 | 91-92 / 4-5 | 2-3 / 31-32 | |
+| trim step over five mismatch samples (mV) | 0.280 to 0.340 | | | | 0.2 to 0.5 |
+| opamp gain at mid-scale (dB) | 68.6 | 65.8 | 74.9 | 69.9 |  |
+| gain at the full-scale state (% of mid-scale) | 81.0 | 46.9 | 93.3 | 97.1 | at least 90 (project row, pending) |
 
-The stability bench recomputes the operating point for each of its four ac runs. It used to
-fall back to a transient operating point at tt and ss_cold, with the loop-break inductors open,
-and printed margins from that wrong point. It now gives every node 1 Tohm to ground and a first
-guess near the tt operating point; each of the four operating points then converges by gmin
-stepping at every corner, and the post script fails when the run log shows a transient-op
-fallback. The margins in the table come from that bench.
+The sine deck through the shim at tt (`make limshim`, 75bdb3a) reads a sinc3 tracking error
+of 0.099 % FS (limit 0.5) and 183 uW of power (limit 300). The quantizer bench
+through the shim converts every one of its 46 levels to the right code at every locked corner,
+with its longest conversion at 12.9 ns at tt (`make limshim`, 75bdb3a) and 20.0, 18.5 and
+8.8 ns at ss_hot, ss_cold and ff_cold (`make limshim-run` on the cells of afbb08f, whose SAR
+blocks are the final ones). Rows that are not listed were not measured. The crossed corners are
+in `doc/crossed_corners.rst`.
 
-The tracking error is the voltage on the tracking arrays against the integrator output 1 ns
-before the arrays sample. The clock generator's gap is measured from the falling phase at 10 %
-of vdig to the rising one at 10 %, and the early-phase lead between the 50 % points of an early phase and
-its main phase.
+The residue is the integrator output where the arrays track it, 1 ns before phase I ends,
+against the level of the code that the following conversion gave. Its levels sit at the bottom
+of each code band, so a right SAR gives residues from 0 to one LSB (88 mV). The residue gain is
+the least-squares fit of k in w(end of S) - w(end of I before) = k (r[n] - r[n-1]). The dc
+window is the 128 clocks from the 16th clock after reset release.
+
+The stability bench gives every node 1 Tohm to ground and a first guess near the tt operating
+point, so each of its four operating points converges by gmin stepping at every corner, and its
+post script fails when the run log shows a transient-op fallback. The tracking error is the
+voltage on the tracking arrays against the integrator output 1 ns before the arrays sample. The
+clock generator's gap is measured from the falling phase at 10 % of vdig to the rising one at
+10 %, and the early-phase lead between the 50 % points of an early phase and its main phase.
+The full-scale gain is the opamp's open-loop differential gain at 0.73 V differential output,
+with the switched-capacitor cmfb replaced by its dc equivalent, against its gain at zero.
 
 ## Size and CPU time
 
@@ -110,10 +135,15 @@ number of iterations. ngspice's 'Total analysis time' is elapsed time, so the CP
 come from the operating system. At ss_cold two scratch runs of the dc deck through the shim on
 the cells of commit 2aa1fec, 4 and 20 clocks after reset, took 109.9 and 376.0 CPU-s
 (`/usr/bin/time`, user time, beside a clean-clone CI run), so 16.6 CPU-s for each clock after
-reset. At tt the whole dc deck through the shim took 2,421 s of analysis for the 2 us supply
-ramp, the reset and 145 clocks in the clean-clone run of commit ea6b22d, at full priority on a
-core of its own, which is about 16.7 CPU-s a clock with the ramp and reset counted in. The aim
-is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
+reset. At tt the whole dc deck through the shim took 2,024 s of analysis for the 2 us supply
+ramp, the reset and 145 clocks in the clean-clone run of commit 75bdb3a, at full priority on a
+core of its own beside the sign-off runs, which is about 14.0 CPU-s a clock with the ramp and
+reset counted in. The aim is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
+
+A clean-clone `.ci/run` of commit 75bdb3a (empty HOME, `../shared` beside it, 8 cores) took
+3,027 s of wall time and ended SIGNOFF OPEN, with exit 0: 98 pytest and 182 tcltest cases
+passed, the specification rows took 2,219 s and the two planted faults 799 s, both caught, with
+the shim's dc, sine and quantizer runs at tt (2,024, 2,026 and 525 s) beside them.
 
 ## Tools
 
@@ -158,11 +188,12 @@ shim's figures stand in for those rows; they are not a sign-off.
 | `make crossed` | the block benches in `CROSSED_BENCHES` at every corner of `sim/crossed_corners.toml`, `CROSSED_JOBS` at a time, with a summary |
 | `make limshim-run BENCH=trim CORNER=ss_cold` | one bench at one corner, locked or crossed |
 
-The dc deck at the other three corners is a make target of its own and not part of CI. A
-clean-clone run without them took 58 minutes, with all 8 cores busy through its 51 minutes of
-specification rows, and each of the three runs costs about 45 CPU-minutes at full priority, so
-with them CI would take an estimated 80 to 100 minutes of its 120. That was not tried, and the
-results table gives their figures with the commit they ran on.
+The dc deck at the other three corners is a make target of its own and not yet part of CI. The
+clean-clone run of 75bdb3a took 50 minutes without them, with all 8 cores busy through its 37
+minutes of specification rows, and each of the three runs costs about 45 CPU-minutes, so with
+them CI would take an estimated 70 to 90 minutes of its 120. That was not tried, so they stand
+as `limshim_corners_in_ci` in `signoff/pending`, and the results table gives their figures with
+the commit they ran on.
 
 The crossed corners are ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, sf and fs at typical,
 ss with bcs passives and ff with wcs passives. The kit's `cornerDIO.lib` has no sf or fs
