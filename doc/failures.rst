@@ -149,6 +149,13 @@ the machine) took 667 CPU-s against 774 for the kit's cells, with about the same
 points (11,378 against 11,385). Both converted, with codes of 10 to 12 (mean 10.85 over 20 clocks) and 9 to 13
 (mean 10.95) around the ideal 10.9.
 
+The specification asks for SAR control from the kit's cells, so the register, the role ring
+and the output latches went back to ``sg13g2_dfrbp_1``, ``sg13g2_dfrbpq_1`` and
+``sg13g2_dlhrq_1`` (finding 22). With the comparator-clock delays of finding 24 the logic holds
+534 transistors and the whole circuit 1,130. The dc deck at tt through the shim then took
+2,024 s for the ramp, reset and 145 clocks in the clean-clone run of 75bdb3a, and two short
+runs at ss_cold gave 16.6 CPU-s a clock (README).
+
 Settle bench read its step 9 % high at ff_cold
 ----------------------------------------------
 
