@@ -72,15 +72,24 @@ proc measure::vector {values name {min_length 1}} {
     return $values
 }
 
-proc measure::increasing {values name} {
+# index of the first value that does not exceed the one before it, or -1
+proc measure::first_not_increasing {values} {
     set previous [lindex $values 0]
     set index 0
     foreach value [lrange $values 1 end] {
         incr index
         if {$value <= $previous} {
-            fail "$name is not strictly increasing at index $index"
+            return $index
         }
         set previous $value
+    }
+    return -1
+}
+
+proc measure::increasing {values name} {
+    set index [first_not_increasing $values]
+    if {$index >= 0} {
+        fail "$name is not strictly increasing at index $index"
     }
 }
 
@@ -185,15 +194,9 @@ proc measure::read_wrdata {path} {
         incr column
     }
 
-    set times [dict get $result $scale]
-    set previous [lindex $times 0]
-    set index 0
-    foreach value [lrange $times 1 end] {
-        incr index
-        if {$value <= $previous} {
-            fail "$path:[lindex $numbers $index] scale $scale does not increase"
-        }
-        set previous $value
+    set index [first_not_increasing [dict get $result $scale]]
+    if {$index >= 0} {
+        fail "$path:[lindex $numbers $index] scale $scale does not increase"
     }
     return $result
 }

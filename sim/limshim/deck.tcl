@@ -274,14 +274,12 @@ proc deck::spiceinit {osdi_dir shim root} {
     return $lines
 }
 
-# Figures printed as 'name = number' in a run log or a post script's output.
+# Figures printed as 'name = number' in a run log or a post script's output, the last
+# value under each name.
 proc deck::figures {text} {
     set out [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} \
-                $line -> name number]} {
-            dict set out $name $number
-        }
+    dict for {name list} [figure_values $text] {
+        dict set out $name [lindex $list end]
     }
     return $out
 }

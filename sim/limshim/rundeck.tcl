@@ -178,7 +178,7 @@ dict for {name value} $counts {
 }
 puts [format "  wall_s = %.0f" $wall]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> cpu]} {
-    puts [format "  analysis_cpu_s = %s" $cpu]
+    puts [format "  analysis_s = %s" $cpu]
 }
 
 set failures {}
