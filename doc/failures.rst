@@ -344,3 +344,15 @@ attempts, none kept (``signoff sim`` of the swing bench in scratch copies):
 The row ``fullscale_gain`` stands pending with these figures. A mend needs an output stage
 with more gain, or a first stage with more room, and the stability and settling rows taken
 again after it.
+
+Opamp gain collapsed at ff, 85 C and 1.08 V
+-------------------------------------------
+
+At that crossed corner the stability bench read a phase-I loop gain of 40 dB and the swing bench
+an open-loop gain of 49 dB at mid-scale, against 57 dB and 66 dB at the worst locked corner
+(``make crossed``, schematic, cells of ea6b22d). The fast loads need less gate voltage when hot,
+so the first-stage outputs sit at 0.28 V, while vbnc holds the NMOS cascode sources at 0.18 V;
+the cascodes have 0.10 V across them and leave saturation. No row misses there. It is not
+mended yet: a cascode bias that follows the loads' gate voltage belongs with the full-scale gain
+mend above, and ``crossed_ff_hot_lv_gain`` stands in ``signoff/pending``
+(``doc/crossed_corners.rst``).
