@@ -107,7 +107,7 @@ Cases of the second review
        returned in S cancels the step. The planted fault
        ``tests/faults/trim_series_cap_unreset.patch`` leaves out the reset switches, and the
        trim_step_min row catches it (-0.361 mV at tt, ``signoff sim`` of the patched copy, schematic; caught
-       at every corner run by ``signoff run`` in the clean-clone run of 75bdb3a).
+       by ``signoff run`` in the clean-clone run of 75bdb3a).
    * - 3
      - Unboosted track switches at mid-rail barely conduct at ss_cold.
      - costs in-band error at ss_cold
