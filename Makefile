@@ -12,10 +12,36 @@ SHIM_CORNERS ?= ss_hot ss_cold ff_cold
 CROSSED_BENCHES ?= stability settle clockgen swing quantizer trim
 CROSSED_CORNERS ?= $(shell $(TCLSH) sim/limshim/rundeck.tcl --crossed)
 CROSSED_JOBS ?= 6
+# the extracted netlists of the blocks that signoff/luazero.toml gives a layout, which the
+# shim's runs simulate in place of their schematics
+EXTRACTED := $(shell $(TCLSH) sim/limshim/rundeck.tcl --extracted)
 
-.PHONY: all sim test check limshim limshim-run limshim-corners crossed clean
+.PHONY: all sim test check layout limshim limshim-run limshim-corners crossed clean
 
 all: sim
+
+# the opamp's layout, drawn by KLayout in batch from the kit's PCells
+# The kit's PCell library writes preprocessed copies of its modules under TMPDIR and deletes
+# them after loading, so two KLayout runs that share TMPDIR fail to load it: each run gets
+# its own.
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_BATCH = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2
+OPAMP_GDS := build/gds/luazero_opamp.gds
+
+layout: $(OPAMP_GDS)
+
+$(OPAMP_GDS): layout/luazero_opamp.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(KLAYOUT_BATCH) -rd out=$@ -r layout/luazero_opamp.py; status=$$?; rm -rf $$tmp; exit $$status
+	@test -s $@ || { echo "layout: klayout wrote no $@"; exit 1; }
+
+# the datasheet's layout plot, generated from the GDS and committed
+.PHONY: plots
+plots: doc/luazero_opamp.png
+
+doc/luazero_opamp.png: $(OPAMP_GDS) layout/plot_layout.py
+	$(KLAYOUT_BATCH) -rd gds=$< -rd png=$@ -r layout/plot_layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
 sim:
 	signoff sim signoff/luazero.toml $(BENCH) --corner $(CORNER)
@@ -29,12 +55,16 @@ $(LIMSHIM): sim/limshim/limshim.c
 	@mkdir -p $(dir $@)
 	$(CC) -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ $< -ldl -lm
 
+# the opamp's netlist extracted from its layout
+build/extracted/luazero_opamp.spice: $(OPAMP_GDS) cells/luazero_opamp.spice
+	signoff extract signoff/luazero.toml luazero_opamp
+
 # one bench at one corner through the shim
-limshim-run: $(LIMSHIM)
+limshim-run: $(LIMSHIM) $(EXTRACTED)
 	$(TCLSH) sim/limshim/rundeck.tcl $(BENCH) $(CORNER)
 
 # the shim's benches at typical, one process each, all of them run even if one fails
-limshim: $(LIMSHIM)
+limshim: $(LIMSHIM) $(EXTRACTED)
 	@status=0; pids=""; \
 	for bench in $(SHIM_BENCHES); do \
 		$(TCLSH) sim/limshim/rundeck.tcl $$bench tt > build/limshim/$$bench.log 2>&1 & \
@@ -45,7 +75,7 @@ limshim: $(LIMSHIM)
 	exit $$status
 
 # the dc deck at the other locked corners, one process each, all of them run even if one fails
-limshim-corners: $(LIMSHIM)
+limshim-corners: $(LIMSHIM) $(EXTRACTED)
 	@status=0; pids=""; \
 	for corner in $(SHIM_CORNERS); do \
 		$(TCLSH) sim/limshim/rundeck.tcl dc $$corner > build/limshim/dc.$$corner.log 2>&1 & \
@@ -57,7 +87,7 @@ limshim-corners: $(LIMSHIM)
 
 # every crossed bench at every crossed corner, outside CI, CROSSED_JOBS at a time; the
 # trim bench alone takes 20 CPU-minutes or more a corner
-crossed: $(LIMSHIM)
+crossed: $(LIMSHIM) $(EXTRACTED)
 	@test -n "$(CROSSED_CORNERS)" || { echo "crossed: no crossed corners read"; exit 1; }
 	@mkdir -p build/limshim/crossed; rm -f build/limshim/crossed/*.log build/limshim/crossed/*.status
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
@@ -80,7 +110,9 @@ crossed: $(LIMSHIM)
 # the sign-off of every configuration, with the shim's benches running beside it; signoff
 # runs at a lower priority so that the two long shim runs keep a core each (its own runs
 # are bounded by their bench minutes, the shim's runs by nothing but the CI limit)
-check: test
+# the extracted netlists are made first, because signoff run empties build/signoff/<config>/
+# and two signoff commands at once in one checkout mix their folders
+check: test layout $(EXTRACTED)
 	@mkdir -p build
 	@$(MAKE) --no-print-directory limshim > build/limshim.log 2>&1 & shim=$$!; \
 	status=0; \

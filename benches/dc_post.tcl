@@ -47,7 +47,27 @@ proc dc::outputs {data times} {
     return [list $outp $outn [lmap p $outp n $outn {expr {$p - $n}}]]
 }
 
+# end of the record's time step that holds time
+proc dc::step_end {t time} {
+    set low 0
+    set high [expr {[llength $t] - 1}]
+    if {$high < 1 || $time < [lindex $t 0] || $time >= [lindex $t end]} {
+        measure::fail [format "%.6g s lies outside the record" $time]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $t $middle] > $time} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [lindex $t $high]
+}
+
 # start of phase S m, its end and the end of the phase I ahead of it, for each clock edge m
+# A phase I end inside the time step that holds the start of phase S counts as ahead of it:
+# the simulator took both edges in one step, so the record cannot order them.
 proc dc::phases {t phs phi edges release vdig} {
     set half [expr {$vdig / 2}]
     set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
@@ -72,7 +92,7 @@ proc dc::phases {t phs phi edges release vdig} {
         if {$end eq ""} {
             measure::fail [format "phase S %d (from %.6g s) does not end inside the record" $m $start]
         }
-        set phase_i_end [last_before $phase_i_ends $start $previous_end]
+        set phase_i_end [last_before $phase_i_ends [step_end $t $start] $previous_end]
         if {$phase_i_end eq ""} {
             measure::fail [format "no phase I ends between phase S %d and phase S %d (%.6g s)" \
                 [expr {$m - 1}] $m $start]

@@ -5,6 +5,10 @@ loop gains of the integrator with its phase-I load, differential and common mode
 * falling back to a transient one with the loop-break inductors open; 1 Tohm against the
 * smallest plate (about 4 fF) puts its pole near 40 Hz, far below the 1 kHz start of the sweep
 .option rshunt=1e12
+* klu: the default sparse solver put the current-injection ratio two orders of magnitude off
+* on one extracted opamp at tt (47 dB of loop gain instead of 60 dB), and the figure moved with
+* the pivot threshold
+.option klu
 * a first guess near the tt operating point: without it source stepping at tt settled on a
 * second solution, with |T| of 0.0006 at 1 kHz, which the post rejects
 .nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(cmc)=0.82

@@ -2,8 +2,16 @@
 
 * input pair
 xtail tail vbp vdd vdd sg13_lv_pmos w=92u l=0.13u ng=10 $ 27 uA mirrored from the vbp diode
-xinp ap inp tail tail sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2 for offset
-xinn an inn tail tail sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2 for offset
+* Each side is four 10 um units, drawn in common centroid (ABBA over BAAB) with dummies,
+* so every unit takes its own mismatch draw.
+xinp1 ap inp tail tail sg13_lv_pmos w=10u l=1u ng=2 $ 40 um2 a side for offset
+xinp2 ap inp tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinp3 ap inp tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinp4 ap inp tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinn1 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinn2 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinn3 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
+xinn4 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
 
 * cascodes
 xcpp o1p vss ap ap sg13_lv_pmos w=10u l=1u ng=2 $ vsg puts the input pair drains near 0.55 v
@@ -26,14 +34,26 @@ xsp outp cmc vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 $ density matches the vbp
 xsn outn cmc vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 $ density matches the vbp diode, so the output common mode lands on vcm
 
 * cascode compensation
-xccp outp xp cap_cmim w=16u l=16u $ 0.39 pf, about 80 deg margin in phase i
-xccn outn xn cap_cmim w=16u l=16u $ 0.39 pf, about 80 deg margin in phase i
+xccp1 outp xp cap_cmim w=9u l=9u $ four 9 um units a side, 0.5 pf, for 60 deg at ff_cold into the plan's 2.2 pf at a feedback factor of 0.44
+xccp2 outp xp cap_cmim w=9u l=9u
+xccp3 outp xp cap_cmim w=9u l=9u
+xccp4 outp xp cap_cmim w=9u l=9u
+xccn1 outn xn cap_cmim w=9u l=9u
+xccn2 outn xn cap_cmim w=9u l=9u
+xccn3 outn xn cap_cmim w=9u l=9u
+xccn4 outn xn cap_cmim w=9u l=9u
 
 * cmfb sense
 * The sense inputs are ports of their own, tied to the outputs above this cell, so that a
 * loop-gain bench can open the common-mode loop at the output pins.
-xcmp senp cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
-xcmn senn cmc cap_cmim w=11.5u l=11.5u $ 0.2 pf against the output source gates
+xcmp1 senp cmc cap_cmim w=5.75u l=5.75u $ four 5.75 um units a side, 0.2 pf against the output source gates
+xcmp2 senp cmc cap_cmim w=5.75u l=5.75u
+xcmp3 senp cmc cap_cmim w=5.75u l=5.75u
+xcmp4 senp cmc cap_cmim w=5.75u l=5.75u
+xcmn1 senn cmc cap_cmim w=5.75u l=5.75u
+xcmn2 senn cmc cap_cmim w=5.75u l=5.75u
+xcmn3 senn cmc cap_cmim w=5.75u l=5.75u
+xcmn4 senn cmc cap_cmim w=5.75u l=5.75u
 
 * reset
 * Reset holds cmc on vbp while the sampler holds the outputs on vcm, so the sense capacitors
@@ -45,8 +65,8 @@ xro1 o1p rst o1n vss sg13_lv_nmos w=2u l=0.13u $ first stage outputs sit near 0.
 
 * cmfb refresh
 * The refresh capacitors meet the outputs in phase s, where the load is light.
-xcrp ap2 bp2 cap_cmim w=5.9u l=5.9u $ 53 fF, quarter of the sense capacitor
-xcrn an2 bn2 cap_cmim w=5.9u l=5.9u $ 53 fF, quarter of the sense capacitor
+xcrp ap2 bp2 cap_cmim w=5.75u l=5.75u $ one unit of the sense array, a quarter of the sense capacitor
+xcrn an2 bn2 cap_cmim w=5.75u l=5.75u $ one unit of the sense array, a quarter of the sense capacitor
 xfp1 ap2 phs senp vss sg13_lv_nmos w=0.3u l=0.13u
 xfp2 ap2 phsb senp vdd sg13_lv_pmos w=0.3u l=0.13u
 xfn1 an2 phs senn vss sg13_lv_nmos w=0.3u l=0.13u

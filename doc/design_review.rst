@@ -171,7 +171,9 @@ Findings of the review of the first landing
        mode stays within 0.599 to 0.603 V at ss_hot (``make limshim-corners`` on the cells of
        ea6b22d). The common-mode loop gain is still about 9 dB; at ss_cold the output common
        mode sits at 0.640 to 0.651 V while converting.
-     - dc_accuracy and the dc bench's output common mode at every corner (README).
+     - dc_accuracy and the dc bench's output common mode at every corner (README), and the
+       row dc_gain of ``signoff/opamp.toml``, which the drawn opamp misses at ss_hot with
+       65.8 dB against 66 (pending).
    * - 16
      - In reset at ss_cold the integrator outputs sat 150 mV apart, because the mid-rail output
        short had too little gate drive.

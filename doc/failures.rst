@@ -356,3 +356,76 @@ the cascodes have 0.10 V across them and leave saturation. No row misses there. 
 mended yet: a cascode bias that follows the loads' gate voltage belongs with the full-scale gain
 mend above, and ``crossed_ff_hot_lv_gain`` stands in ``signoff/pending``
 (``doc/crossed_corners.rst``).
+
+Opamp phase margin short at ff_cold into the plan's load
+--------------------------------------------------------
+
+The opamp's own bench (``benches/opamp_ac.sp``) drives it open loop into 2.2 pF per side, the
+phase-I load of the plan, and reads the phase margin where the gain is 1/0.44, the phase-I
+feedback factor. With the compensation capacitors as first drawn (four 8 um units a side,
+0.39 pF, the size chosen on the stability bench) it read 53.9 deg at ff_cold on the extracted
+opamp and 56.9 deg on the schematic, against at least 60 (``signoff run`` of
+``signoff/opamp.toml`` and ``signoff sim --schematic`` in scratch copies). The stability bench,
+with the real phase-I load, had 68.8 deg there, so the plan's stand-in is the harder load. The
+units are now 9 um (0.5 pF a side): 67.1 deg at ff_cold on the extracted opamp as finally
+drawn. The modulator's phase margin on the extracted opamp reads 76.0 deg at ff_cold (68.8 deg
+before, on the schematic), and its settling at ss_cold 80.1 ns against 69.9 ns before (limit
+120).
+
+Opamp gain at ss_hot under the plan's 66 dB
+-------------------------------------------
+
+The same bench reads 65.8 dB of open-loop gain at ss_hot (68.6 dB at tt), against the plan's
+budget of 66 dB, with the bias network of ``luazero_bias`` at the same sizes in the bench. The
+first stage's NMOS cascodes have 0.11 V across them against a vdsat of 0.15 V there, the same
+shortage of headroom as in the full-scale gain above and in design review finding 15. The row
+``dc_gain`` of ``signoff/opamp.toml`` stands pending until that mend.
+
+KLayout runs at once lost the kit's PCells
+------------------------------------------
+
+Two ``make layout`` runs started together in two checkouts, and one of them stopped with the
+kit's PCell library unable to load one of its modules. The library writes a preprocessed copy
+of each module under ``TMPDIR`` and deletes it once loaded, so runs that share ``TMPDIR`` remove
+each other's copies. Every KLayout run from the Makefile now gets a ``TMPDIR`` of its own.
+
+Stability bench misread by the default sparse solver
+----------------------------------------------------
+
+On one version of the drawn opamp the stability bench read 65.2 deg and 47.5 dB of loop gain at
+tt, against 81.8 deg and 60.2 dB on a version whose wiring differed by a few femtofarads on the
+tail net. The operating points of the two agreed to 0.1 mV. The current-injection ratio Ti was
+309 at 1 kHz where the schematic gave 4e6, and with ``.option pivrel=0.1`` the same netlist read
+81.7 deg, so the error came from the pivoting of ngspice's default sparse solver, not from the
+circuit. The current into the load side at 1 kHz is about 1e-7 of the injected current, which
+leaves that solver no accuracy to spare. The bench now runs with KLU, which gives 81.7 deg and
+60.1 dB on the same netlist and agrees with the default solver at the other three corners
+(``signoff sim`` in scratch copies).
+
+Output common mode pulled down by clock wiring in the drawn opamp
+-----------------------------------------------------------------
+
+With the first drawn opamp the dc deck through the shim read the output common mode at 0.563
+to 0.579 V while converting at tt, where the schematic had held 0.599 to 0.603 V. The settle
+bench through the shim showed the same drop within two clocks of reset release (0.592 V against
+0.600 V on the schematic). Dropping the extracted capacitors from the netlist a group at a time
+(scratch runs of the settle bench through the shim) put it down to the clock lines: without
+their couplings the common mode stayed at 0.600 V, while without those of cmc or of the refresh
+capacitor nodes it did not move. The clock tracks had been the last in each channel, so the
+clock columns rose past every other column of the row, and the cmc and sense tracks lay in an
+order that gave cmc 15.8 fF to senn and 3.4 fF to senp. The clocks now take the tracks next to
+each row, cmc runs between senp and senn with a trunk on either side, and the partners' trunks
+sit at equal places: cmc carries 2.3 fF to phsb instead of 3.5 fF, and 15.6 and 15.0 fF to
+the two sense nets. The dc deck through the shim now reads 0.596 to 0.603 V at tt, 0.597 to
+0.604 V at ss_hot and 0.596 to 0.604 V at ff_cold (scratch runs of ``make limshim-run`` and
+``make limshim-corners``).
+
+Phase I end and phase S start inside one time step at ff_cold
+-------------------------------------------------------------
+
+The dc post failed at ff_cold on the drawn opamp with 'no phase I ends between phase S 85 and
+phase S 86'. The simulator had taken the fall of phi and the rise of phs in one 1 ns step, so
+the interpolated crossings came out equal and the post did not find the end of phase I ahead of
+the start of phase S. The non-overlap there is about 0.4 ns. A phase I end inside the time step
+that holds the start of phase S now counts as ahead of it; a phase I that ends a whole step
+after phase S starts still fails (tcltest cases post-20 and post-21).

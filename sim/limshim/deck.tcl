@@ -200,6 +200,66 @@ proc deck::named {sections section value} {
     return [lindex $found 0]
 }
 
+# a key of one cell as signoff reads it: the cell's own [[cell]] value, "" included, else
+# the [library] default, else ""
+proc deck::cell_value {sections cell key} {
+    set libraries [entries $sections library]
+    if {[llength $libraries] != 1} {
+        error "expected one \[library\], found [llength $libraries]"
+    }
+    set own {}
+    foreach table [entries $sections cell] {
+        if {![dict exists $table name]} {
+            error "a \[\[cell\]\] entry lacks 'name'"
+        }
+        if {[dict get $table name] eq $cell} {
+            lappend own $table
+        }
+    }
+    if {[llength $own] > 1} {
+        error "[llength $own] \[\[cell\]\] entries named '$cell'"
+    }
+    foreach table [concat $own $libraries] {
+        if {[dict exists $table $key]} {
+            return [dict get $table $key]
+        }
+    }
+    return ""
+}
+
+proc deck::cells {sections} {
+    set library [lindex [entries $sections library] 0]
+    if {![dict exists $library cells]} {
+        error "\[library\] lists no cells"
+    }
+    return [dict get $library cells]
+}
+
+proc deck::extracted_path {cell} {
+    return build/extracted/$cell.spice
+}
+
+# the netlist that signoff simulates for a cell, and 1 when it is the one extracted from
+# the cell's layout
+proc deck::cell_netlist {sections cell root} {
+    if {[cell_value $sections $cell layout] ne ""} {
+        set path [file join $root [extracted_path $cell]]
+        if {![file exists $path]} {
+            error "missing extracted netlist $path, run make [extracted_path $cell] to extract it"
+        }
+        return [list $path 1]
+    }
+    set schematic [cell_value $sections $cell schematic]
+    if {$schematic eq ""} {
+        error "no schematic for $cell"
+    }
+    set path [file join $root [string map [list "{cell}" $cell] $schematic]]
+    if {![file exists $path]} {
+        error "missing schematic $path"
+    }
+    return [list $path 0]
+}
+
 proc deck::read_file {path} {
     set f [open $path r]
     set text [read $f]

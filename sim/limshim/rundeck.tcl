@@ -6,6 +6,7 @@
 #
 #   tclsh sim/limshim/rundeck.tcl BENCH CORNER
 #   tclsh sim/limshim/rundeck.tcl --crossed       names of the crossed corners
+#   tclsh sim/limshim/rundeck.tcl --extracted     extracted netlists that a run needs
 #
 # CORNER is a locked corner of signoff/luazero.limits.toml or, failing that, one of
 # sim/crossed_corners.toml. Exits 1 when the simulation stops early or fails, when the post
@@ -29,21 +30,41 @@ proc read_toml {path} {
 }
 
 set crossed_file [file join $root sim crossed_corners.toml]
+set config_file [file join $root signoff luazero.toml]
 if {$argv eq "--crossed"} {
     foreach corner [deck::entries [read_toml $crossed_file] corner] {
         puts [dict get $corner name]
     }
     exit 0
 }
+
+# the extracted netlists, for make to build ahead of a run
+if {$argv eq "--extracted"} {
+    set config [read_toml $config_file]
+    if {[catch {
+        set paths {}
+        foreach cell [deck::cells $config] {
+            if {[deck::cell_value $config $cell layout] ne ""} {
+                lappend paths [deck::extracted_path $cell]
+            }
+        }
+    } message]} {
+        fail "$config_file: $message"
+    }
+    foreach path $paths {
+        puts $path
+    }
+    exit 0
+}
+
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh sim/limshim/rundeck.tcl BENCH CORNER | --crossed"
+    puts stderr "usage: tclsh sim/limshim/rundeck.tcl BENCH CORNER | --crossed | --extracted"
     exit 2
 }
 lassign $argv bench_name corner_name
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
-set config_file [file join $root signoff luazero.toml]
 set limits_file [file join $root signoff luazero.limits.toml]
 set pending_file [file join $root signoff pending]
 set config [read_toml $config_file]
@@ -70,8 +91,21 @@ if {[catch {deck::find_corner $limits $crossed_corners $corner_name} found]} {
 lassign $found corner crossed
 set spice [lindex [deck::entries $config spice] 0]
 set options [expr {[dict exists $spice options] ? [dict get $spice options] : ""}]
-set library [lindex [deck::entries $config library] 0]
-set schematic [dict get $library schematic]
+
+# each listed block's schematic, or its extracted netlist once it has a layout, as in signoff
+if {[catch {
+    set netlists {}
+    set extracted {}
+    foreach cell [deck::cells $config] {
+        lassign [deck::cell_netlist $config $cell $root] path flag
+        lappend netlists $path
+        if {$flag} {
+            lappend extracted $cell
+        }
+    }
+} message]} {
+    fail "cells: $message"
+}
 
 set kitdir [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kitdir libs.tech ngspice models]
@@ -88,13 +122,9 @@ set dir [file join $root build limshim $bench_name $corner_name]
 file delete -force $dir
 file mkdir $dir
 
-# cells: the kit's standard cells, then each listed block's schematic
+# cells: the kit's standard cells, then the blocks
 set cells [list ".include $stdcells"]
-foreach cell [dict get $library cells] {
-    set path [file join $root [string map [list "{cell}" $cell] $schematic]]
-    if {![file exists $path]} {
-        fail "missing schematic $path"
-    }
+foreach path $netlists {
     lappend cells ".include $path"
 }
 set f [open [file join $dir cells.spice] w]
@@ -162,7 +192,11 @@ if {[dict exists $bench post]} {
 }
 
 set kind [expr {$crossed ? "crossed corner" : "locked corner"}]
-puts "limshim $bench_name at $corner_name ($kind, schematic, through the Newton-limiting shim)"
+set source schematic
+if {[llength $extracted] > 0} {
+    append source " with [join $extracted {, }] extracted"
+}
+puts "limshim $bench_name at $corner_name ($kind, $source, through the Newton-limiting shim)"
 set figures {}
 dict for {name list} $values {
     if {[string match limshim_* $name]} {

@@ -64,10 +64,12 @@ proc loop_record {count options} {
 # (ns after the edge). phs rises at 1.25 ns and falls at 156.5 ns, phi rises at 158 ns and
 # falls at 312.25 ns, and done rises at 11.75 ns (20.5 ns when slow). The integrator moves
 # from 21 to 40 ns in phase S and from 158.25 to 218.25 ns in phase I, and the code latches
-# change at 158.5 ns.
+# change at 158.5 ns. -tie_edge drops the points before 1.5 ns at one edge, so that phi falls
+# and phs rises inside one time step; -overlap_edge holds phi up to 1.5 ns at one edge, after
+# phs has risen.
 proc write_record {path args} {
     set options [dict merge {-x 0.3 -k 1.0 -hold 0 -hold_code 0 -stuck {} -no_done {} -slow_done {}
-        -bad_role {} -w_shift 0.0 -cm_slope 0.0 -vdig 1.2 -last 144} $args]
+        -bad_role {} -w_shift 0.0 -cm_slope 0.0 -vdig 1.2 -last 144 -tie_edge {} -overlap_edge {}} $args]
     set loop [loop_record 146 $options]
     set vdig [dict get $options -vdig]
     set period 312.5e-9
@@ -89,6 +91,9 @@ proc write_record {path args} {
             if {$j == [dict get $options -last] && $offset > 20} {
                 break
             }
+            if {$j == [dict get $options -tie_edge] && $offset < 1.5} {
+                continue
+            }
             set reset [expr {$j == -2 || ($j == -1 && $offset <= 20)}]
             set clk [expr {$offset >= 0.5 && $offset <= 156.25}]
             if {$j == -2} {
@@ -96,7 +101,7 @@ proc write_record {path args} {
                 set phi 0
             } else {
                 set phs [expr {$offset <= 156.25 && ($offset >= 1.5 || $j == -1)}]
-                set phi [expr {$offset >= 158.25}]
+                set phi [expr {$offset >= 158.25 || ($j == [dict get $options -overlap_edge] && $offset <= 1.5)}]
             }
             set rise [expr {$j == [dict get $options -slow_done] ? 21 : 12}]
             set done [expr {$j >= 0 && $j != [dict get $options -no_done] && $offset >= $rise && $offset <= 156.25}]
@@ -261,6 +266,18 @@ test post-19 {the largest state is a magnitude, taken from a negative state too}
     set largest [expr {(0.7 - [tcl::mathfunc::min {*}$before]) * 1e3}]
     list $failed [near [dict get $figures state_max_mv] $largest 1e-3] [dict get $figures residue_gain]
 } -result {0 1 1}
+
+test post-20 {phi falling inside the time step in which phs rises counts as ahead of it} -body {
+    lassign [record_folder tie -tie_edge 60] folder
+    lassign [run_post $folder 1.2] failed figures
+    list $failed [dict get $figures error_pct_fs] [dict get $figures residue_gain]
+} -result [list 0 [dict get $ideal_figures error_pct_fs] [dict get $ideal_figures residue_gain]]
+
+test post-21 {phi falling a whole time step after phs rises fails} -body {
+    lassign [record_folder overlap -overlap_edge 60] folder
+    lassign [run_post $folder 1.2] failed figures output
+    list $failed [string match "*no phase I ends between phase S 59 and phase S 60*" $output]
+} -result {1 1}
 
 test post-14 {a record cut short fails} -body {
     lassign [run_post [lindex [record_folder short -last 120] 0] 1.2] failed figures output

@@ -157,4 +157,69 @@ test log-3 {a clean log passes} -body {
     deck::log_failure "Circuit: x\nTotal analysis time (seconds) = 3"
 } -result {}
 
+
+# cells: a scratch root holds the schematics and one extracted netlist
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] deck-test-[pid]]
+file mkdir [file join $scratch cells] [file join $scratch build extracted]
+foreach name {cells/luazero_bias.spice cells/luazero_opamp.spice
+        build/extracted/luazero_bias.spice build/extracted/luazero_opamp.spice} {
+    close [open [file join $scratch $name] w]
+}
+
+proc config_case {name} {
+    global root
+    return [deck::toml_sections [deck::read_file [file join $root tests cases $name.toml]]]
+}
+
+# each cell's netlist below the scratch root, and its flag
+proc netlists {sections} {
+    global scratch
+    set out {}
+    foreach cell [deck::cells $sections] {
+        lassign [deck::cell_netlist $sections $cell $scratch] path flag
+        lappend out [string range $path [string length $scratch/] end] $flag
+    }
+    return $out
+}
+
+test cells-1 {without a layout every block is its schematic} -body {
+    netlists [config_case config_schematic]
+} -result {cells/luazero_bias.spice 0 cells/luazero_opamp.spice 0}
+
+test cells-2 {a layout in a [[cell]] entry makes that block its extracted netlist} -body {
+    netlists [config_case config_drawn]
+} -result {cells/luazero_bias.spice 0 build/extracted/luazero_opamp.spice 1}
+
+test cells-3 {layout = "" in a [[cell]] entry takes the library default away} -body {
+    netlists [config_case config_default_removed]
+} -result {build/extracted/luazero_bias.spice 1 cells/luazero_opamp.spice 0}
+
+test cells-4 {a [[cell]] entry ahead of [library] still wins} -body {
+    set text "\[\[cell\]\]\nname = \"luazero_opamp\"\nlayout = \"\"\n"
+    append text "\[library\]\ncells = \[\"luazero_opamp\"\]\nschematic = \"cells/{cell}.spice\"\n"
+    append text "layout = \"build/gds/{cell}.gds\"\n"
+    netlists [deck::toml_sections $text]
+} -result {cells/luazero_opamp.spice 0}
+
+test cells-5 {a missing extracted netlist fails and names the make target} -body {
+    deck::cell_netlist [config_case config_drawn] luazero_opamp [file join $scratch nothing]
+} -returnCodes error -result "missing extracted netlist [file join $scratch nothing build extracted luazero_opamp.spice], run make build/extracted/luazero_opamp.spice to extract it"
+
+test cells-6 {a missing schematic fails} -body {
+    deck::cell_netlist [config_case config_schematic] luazero_bias [file join $scratch nothing]
+} -returnCodes error -result "missing schematic [file join $scratch nothing cells luazero_bias.spice]"
+
+test cells-7 {two [[cell]] entries of one name fail} -body {
+    set text "\[library\]\ncells = \[\"a\"\]\nschematic = \"cells/{cell}.spice\"\n"
+    append text [string repeat "\[\[cell\]\]\nname = \"a\"\nlayout = \"a.gds\"\n" 2]
+    deck::cell_netlist [deck::toml_sections $text] a $scratch
+} -returnCodes error -result {2 [[cell]] entries named 'a'}
+
+test cells-8 {a garbled configuration fails} -body {
+    config_case config_garbled
+} -returnCodes error -result {unparsed TOML line 9: layout "build/gds/luazero_opamp.gds"}
+
+file delete -force $scratch
+
 cleanupTests

@@ -333,4 +333,47 @@ test script-3 {an unknown corner fails before any run} -body {
     list [catch {exec [info nameofexecutable] $rundeck clockgen sf_hot} out] $out
 } -result {1 {limshim: no corner named 'sf_hot', locked or crossed}}
 
+
+# the runner copied to a scratch root, with one configuration of tests/cases as its own
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rundeck-test-[pid]]
+
+proc scratch_root {case} {
+    global root scratch
+    set dir [file join $scratch $case]
+    file delete -force $dir
+    file mkdir [file join $dir sim limshim] [file join $dir signoff] [file join $dir cells]
+    foreach name {deck.tcl rundeck.tcl} {
+        file copy [file join $root sim limshim $name] [file join $dir sim limshim]
+    }
+    file copy [file join $root sim crossed_corners.toml] [file join $dir sim]
+    file copy [file join $root signoff luazero.limits.toml] [file join $root signoff pending] \
+        [file join $dir signoff]
+    file copy [file join $root tests cases $case.toml] [file join $dir signoff luazero.toml]
+    foreach cell {luazero_bias luazero_opamp} {
+        close [open [file join $dir cells $cell.spice] w]
+    }
+    return $dir
+}
+
+proc extracted {case} {
+    return [exec [info nameofexecutable] [file join [scratch_root $case] sim limshim rundeck.tcl] \
+        --extracted]
+}
+
+test script-4 {the script lists the extracted netlists that a run needs} -body {
+    list [extracted config_schematic] [extracted config_drawn] [extracted config_default_removed]
+} -result {{} build/extracted/luazero_opamp.spice build/extracted/luazero_bias.spice}
+
+test script-5 {a garbled configuration fails the list} -body {
+    list [catch {extracted config_garbled} out] $out
+} -result [list 1 "limshim: [file join $scratch config_garbled signoff luazero.toml]: unparsed TOML line 9: layout \"build/gds/luazero_opamp.gds\""]
+
+test script-6 {a drawn block without its extracted netlist fails before any run} -body {
+    set dir [scratch_root config_drawn]
+    list [catch {exec [info nameofexecutable] [file join $dir sim limshim rundeck.tcl] dc tt} out] $out
+} -result [list 1 "limshim: cells: missing extracted netlist [file join $scratch config_drawn build extracted luazero_opamp.spice], run make build/extracted/luazero_opamp.spice to extract it"]
+
+file delete -force $scratch
+
 cleanupTests

@@ -1,0 +1,13 @@
+name = "luazero"
+
+[library]
+cells = ["luazero_bias", "luazero_opamp"]
+schematic = "cells/{cell}.spice"
+
+[[bench]]
+name = "dc"
+deck = "benches/dc.sp"
+
+[[cell]]
+name = "luazero_opamp"
+layout = "build/gds/luazero_opamp.gds"

@@ -24,16 +24,18 @@ devices, cap_cmim and sg13g2_stdcell cells.
 
 ## Status
 
-Every block, the top level `cells/luazero.spice` and the benches of the transistor rows exist,
-all as schematics. The whole modulator converts at every locked corner. With the kit's PSP103,
-to which ngspice 45 applies no Newton limiting, the dc, sine and quantizer decks stop with
-'timestep too small' before their records end, at a point that moves with any change of the
-netlist (`doc/failures.rst`). Those rows stand in `signoff/pending` with reasons that start
-with 'tool:', and the same decks run through the project's Newton-limiting shim (see
-"Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer at tt to
-their rows, and `make limshim-corners` runs dc at the other corners. The opamp's gain at the
-full-scale state (row `fullscale_gain`), the loop model, the calibration logic and the drawn
-opamp stand in `signoff/pending` too.
+Every block, the top level `cells/luazero.spice` and the benches of the transistor rows exist.
+The opamp with its common-mode feedback is drawn (see "Opamp layout" below), and every bench
+that holds the opamp simulates the netlist extracted from that layout, in signoff and through
+the shim alike; the other blocks are schematics. The whole modulator converts at every locked
+corner. With the kit's PSP103, to which ngspice 45 applies no Newton limiting, the dc, sine and
+quantizer decks stop with 'timestep too small' before their records end, at a point that moves
+with any change of the netlist (`doc/failures.rst`). Those rows stand in `signoff/pending` with
+reasons that start with 'tool:', and the same decks run through the project's Newton-limiting
+shim (see "Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer
+at tt to their rows, and `make limshim-corners` runs dc at the other corners. The opamp's gain
+at the full-scale state (row `fullscale_gain`) and at ss_hot (row `dc_gain` of
+`signoff/opamp.toml`), the loop model and the calibration logic stand in `signoff/pending` too.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
@@ -42,42 +44,55 @@ capacitor plate and latch has a path to a defined level.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). The whole-circuit figures come from
-the dc deck through the Newton-limiting shim, outside signoff and not a sign-off: at tt from
-`make limshim` in the clean-clone `.ci/run` of commit 75bdb3a, at the other corners from
-`make limshim-corners` on the cells of commit ea6b22d (the trim DAC's NMOS drivers were widened
-after it, and at the dc bench's code 64 they do not switch). Every one of those runs had no
-accepted time point clamped.
+The whole-circuit figures come from the dc deck through the Newton-limiting shim, outside
+signoff and not a sign-off, with the opamp extracted from its layout: `make limshim-run` at tt
+and `make limshim-corners` at the other corners, in scratch copies of this commit. The
+schematic figures beside them come from the same deck with the opamp's layout key taken out, at
+tt on this commit's cells and at the other corners on the cells of commit ea6b22d (`make
+limshim-corners`, before the opamp was drawn and its compensation capacitors grown). Every one
+of those runs had no accepted time point clamped.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| dc_accuracy, +0.3 V in (% FS) | 0.042 | 0.156 | 0.042 | 0.156 | at most 0.5 |
-| mean output, 128 clocks (mV) | 299.75 | 299.06 | 299.75 | 299.06 | 300 ideal |
-| startup (clocks) | 0 | 0 | 0 | 0 | at most 64 |
-| residue gain k | 0.9719 | 0.9812 | 0.9786 | 0.9620 | 0.93 to 1.05 (project row) |
-| residue span (mV) | 86.5 | 81.5 | 94.0 | 66.4 | at most 105 (project row) |
-| residue, lowest to highest (mV) | 2.8 to 89.3 | 3.9 to 85.3 | -3.3 to 90.7 | 19.8 to 86.3 | one LSB is 88 |
-| rotation errors | 0 | 0 | 0 | 0 | 0 (project row) |
-| longest SAR conversion (ns) | 13.0 | 20.0 | 18.1 | 9.0 | at most 40 (project row) |
-| largest integrator state (mV) | 460 | 441 | 477 | 439 |  |
-| output common mode while converting (V) | 0.599 to 0.603 | 0.599 to 0.602 | 0.640 to 0.651 | 0.600 to 0.603 | |
-| lowest / highest output (V) | 0.372 / 0.832 | 0.381 / 0.822 | 0.410 / 0.887 | 0.381 / 0.820 | |
-| differential output at reset release (mV) | 0.0 | 0.0 | 0.0 | 0.0 |  |
-| output common mode at reset release (V) | 0.6002 | 0.6001 | 0.6082 | 0.6006 |  |
+| dc_accuracy, +0.3 V in, extracted (% FS) | 0.156 | 0.156 | 0.042 | 0.042 | at most 0.5 |
+| dc_accuracy, schematic (% FS) | 0.042 | 0.156 | 0.042 | 0.156 | |
+| mean output, 128 clocks, extracted (mV) | 299.06 | 299.06 | 299.75 | 299.75 | 300 ideal |
+| startup, extracted (clocks) | 0 | 0 | 0 | 0 | at most 64 |
+| residue gain k, extracted | 0.9682 | 0.9811 | 0.9706 | 0.9617 | 0.93 to 1.05 (project row) |
+| residue gain k, schematic | 0.9719 | 0.9812 | 0.9786 | 0.9620 | |
+| residue span, extracted (mV) | 78.0 | 87.5 | 93.8 | 87.1 | at most 105 (project row) |
+| residue, lowest to highest, extracted (mV) | 8.1 to 86.1 | 0.6 to 88.2 | -3.5 to 90.3 | -0.1 to 87.0 | one LSB is 88 |
+| rotation errors, extracted | 0 | 0 | 0 | 0 | 0 (project row) |
+| longest SAR conversion, extracted (ns) | 13.0 | 20.0 | 18.0 | 9.0 | at most 40 (project row) |
+| largest integrator state, extracted (mV) | 457 | 447 | 451 | 454 |  |
+| output common mode while converting, extracted (V) | 0.596 to 0.603 | 0.597 to 0.604 | 0.633 to 0.650 | 0.596 to 0.604 | |
+| output common mode while converting, schematic (V) | 0.599 to 0.603 | 0.599 to 0.602 | 0.640 to 0.651 | 0.600 to 0.603 | |
+| lowest / highest output, extracted (V) | 0.369 / 0.827 | 0.375 / 0.822 | 0.412 / 0.866 | 0.372 / 0.825 | |
+| differential output at reset release, extracted (mV) | 0.0 | 0.0 | 0.0 | 0.0 |  |
+| output common mode at reset release, extracted (V) | 0.6002 | 0.6001 | 0.6082 | 0.6006 |  |
 
-The block figures come from `signoff run` in the same clean-clone run of 75bdb3a, as the
-benches printed them.
+The mean output moves in steps of one code level over 128 clocks, so dc_accuracy takes the
+values 0.042 and 0.156 % FS here (one step is 0.11 % FS).
+
+The stability and settling figures with the opamp extracted come from `signoff sim` of the
+stability and settle benches at each corner in a scratch copy of this commit; the schematic
+figures beside them come from the same benches with `--schematic`, on the same cells. The clock,
+trim and swing figures come from `signoff run` in the clean-clone run of 75bdb3a, on the
+schematic opamp with its earlier compensation capacitors.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| phase_margin (deg) | 75.7 | 83.5 | 93.6 | 68.8 | at least 60 |
-| differential crossover (MHz) | 38.4 | 27.6 | 33.6 | 55.3 |  |
-| differential DC loop gain (dB) | 59.2 | 57.0 | 65.7 | 59.7 |  |
-| cm_phase_margin (deg) | 115.9 | 116.3 | 120.3 | 117.1 | at least 60 |
-| common-mode DC loop gain (dB) | 9.4 | 10.1 | 10.0 | 8.4 |  |
-| settling to 0.1 % of 200 mV (ns) | 33.4 | 50.8 | 69.9 | 21.4 | at most 120 |
-| settle bench step (mV) | 199.78 | 199.64 | 199.80 | 199.93 |  |
-| tracking error on the arrays (mV) | 0.0024 | 0.0235 | 0.4398 | 0.0010 |  |
+| phase_margin, extracted (deg) | 81.5 | 87.3 | 95.4 | 76.0 | at least 60 |
+| phase_margin, schematic (deg) | 83.7 | 89.5 | 97.4 | 78.2 | |
+| differential crossover, extracted (MHz) | 31.0 | 22.2 | 25.8 | 44.7 |  |
+| differential DC loop gain, extracted (dB) | 60.2 | 57.6 | 67.6 | 60.9 |  |
+| cm_phase_margin, extracted (deg) | 114.0 | 114.3 | 117.1 | 114.9 | at least 60 |
+| cm_phase_margin, schematic (deg) | 115.3 | 115.4 | 118.4 | 116.4 | |
+| common-mode DC loop gain, extracted (dB) | 10.2 | 10.7 | 10.8 | 9.5 |  |
+| settling to 0.1 % of 200 mV, extracted (ns) | 41.3 | 60.4 | 80.1 | 28.2 | at most 120 |
+| settling to 0.1 % of 200 mV, schematic (ns) | 39.7 | 58.0 | 77.9 | 27.1 | |
+| settle bench step, extracted (mV) | 200.19 | 199.90 | 200.09 | 200.54 |  |
+| tracking error on the arrays, extracted (mV) | 0.0027 | 0.0191 | 0.3968 | 0.0013 |  |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
 | trim step, smallest to largest (mV) | 0.292 to 0.313 | 0.253 to 0.360 | 0.226 to 0.354 | 0.287 to 0.330 | 0.2 to 0.5 |
@@ -109,9 +124,86 @@ clock generator's gap is measured from the falling phase at 10 % of vdig to the 
 The full-scale gain is the opamp's open-loop differential gain at 0.73 V differential output,
 with the switched-capacitor cmfb replaced by its dc equivalent, against its gain at zero.
 
+## Opamp layout
+
+The opamp and its switched-capacitor common-mode feedback are drawn by
+`layout/luazero_opamp.py`, which KLayout runs in batch with the kit's technology (`make
+layout`, which writes `build/gds/luazero_opamp.gds`; the GDS is not committed). The script is
+Python because KLayout and the kit's PCells have no Tcl binding. It places the kit's
+`sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` PCells one at a time and draws every other shape
+itself: gate straps, source and drain bars, tie strips, vias and the wires between devices.
+
+![opamp layout](doc/luazero_opamp.png)
+
+From the bottom up the block holds:
+
+| rows | contents |
+|---|---|
+| NMOS | first-stage loads, NMOS cascodes and output drivers, mirrored about the vertical axis, with the first-stage reset switch on the axis and the CMFB NMOS switches at the ends |
+| input pair | two rows of 10 um units in one well on the tail, ABBA over BAAB, with a dummy at each end of each row; the PMOS cascodes sit in wells of their own either side, because their bulk is their source |
+| vdd well | output current sources mirrored about the tail source on the axis, CMFB PMOS switches, the CMFB reset switch |
+| compensation | two rows of 9 um capacitor units, ABBA over BAAB, dummy at each end |
+| CMFB | two rows of 5.75 um units: the sense capacitors (four units a side) in common centroid, one refresh unit a side, dummy at each end |
+
+Every row has a tie strip beneath it: the substrate to vss, and each well to its own net
+(vdd, tail, ap, an). A device's gate strap, source bar and drain bar end in pins that rise on
+Metal3 into a channel of Metal4 tracks above the row, one track a net; devices right of the
+axis are mirrored so that their pins mirror those of their partners. The tracks end on Metal3
+trunks at the sides, the p-side nets on the left and the n-side nets on the right at equal
+places, and the ports are labelled on the trunks. The two nets of a differential pair take
+neighbouring tracks, or the tracks either side of the net that they share (the tail between ap
+and an, cmc between senp and senn), and the tail, cmc and vbnc have a trunk on either side, so
+that both halves see the same wiring. The clocks take the tracks next to each row, so that their
+columns are short, and their trunks run outermost. The capacitor units bring their top plates out on TopMetal1 and their bottom plates
+on Metal5. Dummies have every terminal on one net (tail for the pair, vss for the capacitors),
+so LVS drops them, but they are in the extracted netlist.
+
+The input pair and the capacitors are drawn as units, and the schematic lists every unit as an
+instance of its own, so each takes its own mismatch draw. Magic extracts every finger as a
+device of its own, so the extracted opamp has 92 MOSFETs (8 of them the pair's dummies) and 26
+capacitors (8 dummies) where the schematic has 35 and 18.
+
+`signoff run signoff/opamp.toml` judges the drawn block alone: zero DRC errors, an LVS match
+of 53 devices and 18 ports, and the extracted netlist simulated at the four locked corners in
+`benches/opamp_ac.sp`, which drives the opamp open loop into 2.2 pF per side (the plan's
+phase-I load) with its biases made by the devices of `luazero_bias` at their own sizes. The
+phase margin there is read where the gain is 1/0.44, the phase-I feedback factor.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| open-loop gain, extracted (dB) | 68.6 | 65.8 | 74.9 | 69.9 | at least 66 (pending at ss_hot) |
+| phase margin at 1/0.44, extracted (deg) | 74.6 | 79.6 | 78.4 | 67.1 | at least 60 |
+| same, schematic (deg) | 77.7 | 82.4 | 81.6 | 70.3 | |
+| unity-gain frequency, extracted (MHz) | 107.6 | 81.8 | 92.7 | 142.1 | |
+| same, schematic (MHz) | 120.1 | 91.7 | 105.1 | 156.6 | |
+
+The block measures 107.1 by 147.5 um (15,806 um2) and carries 628 fF of wiring capacitance,
+capacitance only (`signoff run` of `signoff/opamp.toml` in a scratch copy of this commit). The
+extracted wiring on the sensitive nets:
+
+| net | wiring (fF) | net | wiring (fF) |
+|---|---|---|---|
+| o1p | 25.0 | o1n | 25.3 |
+| xp | 53.1 | xn | 47.9 |
+| ap | 24.0 | an | 26.9 |
+| inp | 26.7 | inn | 24.8 |
+| outp | 62.6 | outn | 58.1 |
+| senp | 50.1 | senn | 46.3 |
+| tail | 89.2 | cmc | 85.9 |
+
+The opamp's schematic never carried estimated wire loads of its own. The estimates on the
+top level's long nets (`cw_*` in `cells/luazero.spice` and `benches/phase_i_load.inc`, 40 fF on
+each output among them) stand for the wiring between the blocks and stay until the top level is
+drawn.
+
+`make plots` draws `doc/luazero_opamp.png` from the GDS with `layout/plot_layout.py`; the PNG
+is generated and committed. The planted layout fault `tests/faults/pair_gate_on_wrong_input.patch`
+lands the gate strap of one inp unit on the inn track, and LVS must find it.
+
 ## Size and CPU time
 
-The whole circuit has 1,130 MOSFETs (counted from the subcircuits, standard cells flattened):
+The whole circuit has 1,136 MOSFETs in its schematics (counted from the subcircuits, standard
+cells flattened):
 
 | block | MOSFETs |
 |---|---|
@@ -121,12 +213,14 @@ The whole circuit has 1,130 MOSFETs (counted from the subcircuits, standard cell
 | luazero_trim_dac | 78 |
 | luazero_clockgen | 58 |
 | luazero_comparator | 29 |
-| luazero_opamp | 29 |
+| luazero_opamp | 35 |
 | luazero_bootstrap, two | 20 |
 | top-level reset and clock gates | 10 |
 | luazero_bias | 9 |
 
-The SAR logic holds the kit's `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_1` and `sg13g2_dlhrq_1` cells
+Every bench that holds the opamp simulates its extracted netlist, in which each finger is a
+device of its own: 92 MOSFETs with the input pair's dummies, so the whole circuit simulates
+1,193. The SAR logic holds the kit's `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_1` and `sg13g2_dlhrq_1` cells
 for its register, role ring and output latches, and four `sg13g2_dlygate4sd3_1` cells that time
 the comparator clock.
 
@@ -138,7 +232,9 @@ the cells of commit 2aa1fec, 4 and 20 clocks after reset, took 109.9 and 376.0 C
 reset. At tt the whole dc deck through the shim took 2,024 s of analysis for the 2 us supply
 ramp, the reset and 145 clocks in the clean-clone run of commit 75bdb3a, at full priority on a
 core of its own beside the sign-off runs, which is about 14.0 CPU-s a clock with the ramp and
-reset counted in. The aim is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
+reset counted in. The extracted opamp costs about 8 % more: two scratch runs of the dc deck at
+tt side by side on this commit's cells took 2,431 s of analysis with it and 2,253 s with the
+schematic opamp. The aim is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
 
 A clean-clone `.ci/run` of commit 75bdb3a (empty HOME, `../shared` beside it, 8 cores) took
 3,027 s of wall time and ended SIGNOFF OPEN, with exit 0: 98 pytest and 182 tcltest cases
@@ -147,13 +243,16 @@ the shim's dc, sine and quantizer runs at tt (2,024, 2,026 and 525 s) beside the
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcllib
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
+kit's technology and PCells for the opamp's layout, Tcl 8.6 with tcllib
 (tcltest) for the bench post-processing, the measurements and their tests, Python 3 with numpy
 and pytest for the bench scripts that are still in Python (settle, stability, sine), a C compiler
 for the simulator aid below, and `signoff`, the sign-off command installed on the project's
 machines. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. The shim is C because
-ngspice loads models only as compiled OSDI objects, which Tcl cannot provide.
+ngspice loads models only as compiled OSDI objects, which Tcl cannot provide. The layout
+script and its plot script are Python because KLayout and the kit's PCells have no Tcl
+binding.
 
 ## Simulator aid: the Newton-limiting shim
 
@@ -169,7 +268,10 @@ was clamped (which must be zero), and notes the lowest and highest iterate it sa
 
 `sim/limshim/rundeck.tcl` runs one bench at one corner through it, outside signoff: the same
 deck, cells, corner libraries and options as `signoff sim` (the header is tested against two
-that signoff wrote, `tests/fixtures/`), then the bench's own post script. After the figures it
+that signoff wrote, `tests/fixtures/`), then the bench's own post script. As in signoff, a
+block that has a layout key in `signoff/luazero.toml` is simulated from the netlist extracted
+from its layout (`build/extracted/{cell}.spice`), and `make` runs that extraction before the
+run starts. The first line of the output names the extracted blocks. After the figures it
 holds each one to the `[[spec]]` rows of `signoff/luazero.limits.toml` and
 `signoff/luazero.toml` and prints a line per row with its value, limit and verdict. At a
 locked corner a row applies when it has no corners list or names that corner; at a crossed
@@ -209,13 +311,15 @@ On a fresh machine these two commands do all the set-up:
 | `python3 -m pip install -r requirements.txt && make` | runs the main job, the dc bench at typical through `signoff sim` |
 | `bash .ci/run` | installs what it needs and runs `make check`: the unit tests, then `signoff run` on every configuration in `signoff/` with the shim's runs beside it (`make limshim`), and prints `signoff/pending` |
 
-`make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner, `make layout` draws the
+opamp and `make plots` redraws its plot in `doc/`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit per block; `luazero.spice` is the top level that benches include |
+| `layout/` | the opamp's layout script and the script that plots a GDS (KLayout, Python) |
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
 | `tcl/measure.tcl` | the measurements in Tcl (wrdata reading, sampling, codes, start-up, dc window, residue gain and span, rotation, conversion time, trim steps) |
 | `python/luazero/measure.py` | the measurements still in Python (sinc3 tracking, phase margin, settling) |
@@ -224,5 +328,5 @@ On a fresh machine these two commands do all the set-up:
 | `sim/limshim/` | the Newton-limiting shim (C) and the Tcl scripts that run a deck through it and hold its rows |
 | `sim/crossed_corners.toml` | the crossed corners, outside the locked set |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review findings and design failures |
+| `signoff/` | the configurations (`luazero.toml` for the modulator, `opamp.toml` for the drawn opamp alone), the locked limits and the pending list |
+| `doc/` | design review findings, design failures, crossed corners and the layout plot |
