@@ -45,10 +45,11 @@ capacitor plate and latch has a path to a defined level.
 ## Results
 
 The whole-circuit figures come from the dc deck through the Newton-limiting shim, outside
-signoff and not a sign-off, with the opamp extracted from its layout: `make limshim-run` at tt
-and `make limshim-corners` at the other corners, in scratch copies of this commit. The
-schematic figures beside them come from the same deck with the opamp's layout key taken out, at
-tt on this commit's cells and at the other corners on the cells of commit ea6b22d (`make
+signoff and not a sign-off, with the opamp extracted from its layout: `make limshim` at tt in
+the clean-clone run of commit 557cb4c, and `make limshim-corners` at the other corners in a
+scratch copy of 557cb4c. The schematic figures beside them come from the same deck with the
+opamp's layout key taken out, at tt on the cells of 557cb4c and at the other corners on the
+cells of commit ea6b22d (`make
 limshim-corners`, before the opamp was drawn and its compensation capacitors grown). Every one
 of those runs had no accepted time point clamped.
 
@@ -74,11 +75,10 @@ of those runs had no accepted time point clamped.
 The mean output moves in steps of one code level over 128 clocks, so dc_accuracy takes the
 values 0.042 and 0.156 % FS here (one step is 0.11 % FS).
 
-The stability and settling figures with the opamp extracted come from `signoff sim` of the
-stability and settle benches at each corner in a scratch copy of this commit; the schematic
-figures beside them come from the same benches with `--schematic`, on the same cells. The clock,
-trim and swing figures come from `signoff run` in the clean-clone run of 75bdb3a, on the
-schematic opamp with its earlier compensation capacitors.
+The block figures come from `signoff run` in the clean-clone `.ci/run` of commit 557cb4c, as the
+benches printed them, with the opamp extracted in every bench that holds it. The schematic
+figures beside them come from the same benches with `--schematic`, on the same cells, in a
+scratch copy.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -95,16 +95,17 @@ schematic opamp with its earlier compensation capacitors.
 | tracking error on the arrays, extracted (mV) | 0.0027 | 0.0191 | 0.3968 | 0.0013 |  |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest (mV) | 0.292 to 0.313 | 0.253 to 0.360 | 0.226 to 0.354 | 0.287 to 0.330 | 0.2 to 0.5 |
-| code pairs of the smallest / largest step | 123-124 / 31-32 | 2-3 / 3-4 | 91-92 / 4-5 | 2-3 / 31-32 | |
-| trim step over five mismatch samples (mV) | 0.280 to 0.340 | | | | 0.2 to 0.5 |
-| opamp gain at mid-scale (dB) | 68.6 | 65.8 | 74.9 | 69.9 |  |
-| gain at the full-scale state (% of mid-scale) | 81.0 | 46.9 | 93.3 | 97.1 | at least 90 (project row, pending) |
+| trim step, smallest to largest, extracted (mV) | 0.291 to 0.317 | 0.261 to 0.350 | 0.232 to 0.350 | 0.289 to 0.332 | 0.2 to 0.5 |
+| code pairs of the smallest / largest step | 22-23 / 31-32 | 2-3 / 3-4 | 107-108 / 20-21 | 2-3 / 31-32 | |
+| trim step over five mismatch samples, extracted (mV) | 0.281 to 0.342 | | | | 0.2 to 0.5 |
+| opamp gain at mid-scale, extracted (dB) | 68.6 | 65.8 | 74.9 | 69.9 |  |
+| gain at the full-scale state, extracted (% of mid-scale) | 81.0 | 46.9 | 93.3 | 97.1 | at least 90 (project row, pending) |
 
-The sine deck through the shim at tt (`make limshim`, 75bdb3a) reads a sinc3 tracking error
-of 0.099 % FS (limit 0.5) and 183 uW of power (limit 300). The quantizer bench
-through the shim converts every one of its 46 levels to the right code at every locked corner,
-with its longest conversion at 12.9 ns at tt (`make limshim`, 75bdb3a) and 20.0, 18.5 and
+The sine deck through the shim at tt with the opamp extracted (`make limshim` in the
+clean-clone run of 557cb4c) reads a sinc3 tracking error of 0.099 % FS (limit 0.5) and 183 uW
+of power (limit 300). The quantizer bench, which holds no opamp, converts every one of its 46
+levels to the right code through the shim at every locked corner, with its longest conversion
+at 12.9 ns at tt (`make limshim`, 557cb4c) and 20.0, 18.5 and
 8.8 ns at ss_hot, ss_cold and ff_cold (`make limshim-run` on the cells of afbb08f, whose SAR
 blocks are the final ones). Rows that are not listed were not measured. The crossed corners are
 in `doc/crossed_corners.rst`.
@@ -178,7 +179,7 @@ phase margin there is read where the gain is 1/0.44, the phase-I feedback factor
 | same, schematic (MHz) | 120.1 | 91.7 | 105.1 | 156.6 | |
 
 The block measures 107.1 by 147.5 um (15,806 um2) and carries 628 fF of wiring capacitance,
-capacitance only (`signoff run` of `signoff/opamp.toml` in a scratch copy of this commit). The
+capacitance only (`signoff run` of `signoff/opamp.toml` in the clean-clone run of 557cb4c). The
 extracted wiring on the sensitive nets:
 
 | net | wiring (fF) | net | wiring (fF) |
@@ -233,13 +234,16 @@ reset. At tt the whole dc deck through the shim took 2,024 s of analysis for the
 ramp, the reset and 145 clocks in the clean-clone run of commit 75bdb3a, at full priority on a
 core of its own beside the sign-off runs, which is about 14.0 CPU-s a clock with the ramp and
 reset counted in. The extracted opamp costs about 8 % more: two scratch runs of the dc deck at
-tt side by side on this commit's cells took 2,431 s of analysis with it and 2,253 s with the
+tt side by side on the cells of 557cb4c took 2,431 s of analysis with it and 2,253 s with the
 schematic opamp. The aim is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
 
-A clean-clone `.ci/run` of commit 75bdb3a (empty HOME, `../shared` beside it, 8 cores) took
-3,027 s of wall time and ended SIGNOFF OPEN, with exit 0: 98 pytest and 182 tcltest cases
-passed, the specification rows took 2,219 s and the two planted faults 799 s, both caught, with
-the shim's dc, sine and quantizer runs at tt (2,024, 2,026 and 525 s) beside them.
+A clean-clone `.ci/run` of commit 557cb4c (empty HOME, `../shared` beside it, 8 cores) took
+3,968 s of wall time and ended with exit 0, both configurations SIGNOFF OPEN: 98 pytest and 195
+tcltest cases passed, the specification rows of `signoff/luazero.toml` took 2,929 s and its two
+planted faults 1,018 s, both caught, `signoff/opamp.toml` took seconds with its layout fault
+caught, and the shim's dc, sine and quantizer runs at tt (2,563, 2,630 and 670 s) ran beside
+them. Three scratch runs of the dc deck at nice 19 shared the machine with it; the run of
+75bdb3a, alone on the machine, took 3,027 s.
 
 ## Tools
 
