@@ -1,4 +1,7 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+source [file join $root model extract.tcl]
+source [file join $root model loop.tcl]
 
 namespace eval dc {
     variable ideal 0.3
@@ -193,13 +196,61 @@ proc dc::figures {data vdig} {
     lassign [measure::extremes [concat $outp_ends $outn_ends]] low high
     measure::say out_high_v $high
     measure::say out_low_v $low
+
+    # the model's start: the state that the window's first conversion took, and the residue
+    # that the array holding from the clock before still carries
+    return [dict create window $window w0 [lindex $phase_i_w 1] \
+        rprev [expr {[lindex $phase_i_w 0] - [lindex $converted 0]}]]
 }
 
-proc dc::main {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        measure::fail "SIGNOFF_DIR is not set"
+# difference of two means in percent of full scale
+proc dc::agreement_pct_fs {model transistors} {
+    measure::vector $model model
+    measure::vector $transistors transistors
+    if {[llength $model] != [llength $transistors]} {
+        measure::fail "the model gives [llength $model] levels, the transistors [llength $transistors]"
     }
+    return [expr {abs([measure::mean $model] - [measure::mean $transistors]) / $measure::full_scale * 100}]
+}
+
+# first clock at which two level sequences differ, or their length where none does
+proc dc::first_difference {model transistors} {
+    measure::vector $model model
+    measure::vector $transistors transistors
+    if {[llength $model] != [llength $transistors]} {
+        measure::fail "the model gives [llength $model] levels, the transistors [llength $transistors]"
+    }
+    set clock 0
+    foreach a $model b $transistors {
+        if {abs($a - $b) > 1e-9} {
+            break
+        }
+        incr clock
+    }
+    return $clock
+}
+
+# the loop model, with its parameters from block runs at this corner, from the transistor
+# run's state over the same window
+proc dc::agreement {start dir header netlist temp} {
+    variable ideal
+    set window [dict get $start window]
+    lassign [extract::parameters [file join $dir blocks] $header $netlist $temp 1] params
+    dict set params noise_on 0
+    set path [file join $dir params_noiseless.txt]
+    extract::write_params $params $path
+    set image [loop::build [file join $dir model]]
+    set codes [loop::run $image $path [file join $dir model_codes.txt] mode dc x $ideal \
+        clocks [llength $window] w0 [dict get $start w0] rprev [dict get $start rprev] trim 64 cal_short 0]
+    set levels [measure::code_level $codes]
+    measure::say model_mean_mv [expr {[measure::mean $levels] * 1e3}]
+    measure::say model_same_clocks [first_difference $levels $window] %d
+    measure::say agree_pct_fs [agreement_pct_fs $levels $window]
+}
+
+proc dc::transistors {} {
+    global env
+    measure::setting SIGNOFF_DIR
     if {![info exists env(SIGNOFF_VDIG)]} {
         measure::fail "SIGNOFF_VDIG is not set"
     }
@@ -207,7 +258,13 @@ proc dc::main {} {
     if {$vdig < 1.08 - 1e-9 || $vdig > 1.32 + 1e-9} {
         measure::fail "SIGNOFF_VDIG is $vdig V, the logic supply lies from 1.08 to 1.32 V"
     }
-    figures [measure::read_wrdata [file join $env(SIGNOFF_DIR) dc.txt]] $vdig
+    return [figures [measure::read_wrdata [file join $env(SIGNOFF_DIR) dc.txt]] $vdig]
+}
+
+proc dc::main {} {
+    set start [transistors]
+    agreement $start [measure::setting SIGNOFF_DIR] [measure::setting SIGNOFF_HEADER] \
+        [measure::setting SIGNOFF_NETLIST] [measure::number [measure::setting SIGNOFF_TEMP] SIGNOFF_TEMP]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -15,11 +15,7 @@ namespace eval trim {
 # pwl points of every source in trim_codes.inc, as a dict from source name to a flat list of
 # time and level, the level 1 for {vdig} and 0 for 0
 proc trim::read_sources {path} {
-    if {[catch {open $path r} channel]} {
-        measure::fail "cannot read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
 
     set sources {}
     set number 0

@@ -21,21 +21,23 @@ Findings of the first review
      - 9.1 kHz falls between bins of a 16384-point record, so a Hann window reads 42 dB on an
        ideal loop.
      - blocks sndr
-     - 32000 clocks after 512 settling clocks hold exactly 91 periods; rectangular window.
-     - The FFT measurement and its unit test, with the loop model (not built yet).
+     - 32000 clocks after 512 settling clocks hold exactly 91 periods. The rectangular window
+       of the plan was replaced by a Hann window on the same record (finding 25).
+     - ``tcl/spectrum.tcl`` and its tests; the sndr row of the model bench.
    * - 2
      - The noise budget left out kT(C_P + C_H) of the residue dumps; at g = 0.5 SNDR fell to
        71.4 dB at ss_hot.
      - blocks sndr
      - g = 1 with Cs, Cf and each SAR array at 15 units of 53 fF per side (cells
        ``luazero_sampler`` and ``luazero_sar_array``).
-     - The sndr row of the loop model (not built yet).
+     - The sndr row of the model bench, with kT/C of the dumps in the model's noise.
    * - 3
      - Cs, P and H all carry C·Vos onto the summing node, so the offset is (Cs + 2Cq)/Cs·Vos.
      - blocks offset_in_trim_range
      - g = 1 gives 3·Vos; input devices of at least 40 um² each.
-     - offset_in_trim_range from the loop model, whose offset comes from a closed-loop run
-       (not built yet).
+     - offset_in_trim_range of the model bench: the offset adds the integrator's drift through
+       Cs (a transient of the phase-I circuit) and the opamp's closed-loop offset times the two
+       dumping arrays over Cs.
    * - 4
      - A 0.6 V summing-node common mode leaves an NMOS pair's tail in triode at ss_cold.
      - blocks phase_margin, settling
@@ -59,12 +61,12 @@ Findings of the first review
      - Feedback DAC mismatch is not shaped; SNDR from 64.6 to 72 dB over draws.
      - costs SNDR at mismatch seeds
      - Unit-element rotation of Cs is the planned remedy (see case 1 of the second review).
-     - Per-seed SNDR of the loop model (not built yet).
+     - Per-seed SNDR of the model bench (project row ``sndr_worst_seed``).
    * - 8
      - SAR array mismatch is not shaped once the pair is split.
      - costs SNDR at mismatch seeds
      - Rotation P(n+1) = H(n-1), H(n+1) = P(n) in ``luazero_sar_logic``.
-     - The dc bench counts rotation-order errors; per-seed SNDR of the loop model.
+     - The dc bench counts rotation-order errors; per-seed SNDR of the model bench.
    * - 9
      - 2,300 MOSFETs at 18 CPU-s per clock put CI near 490 CPU-minutes.
      - blocks the 30-minute aim
@@ -75,7 +77,7 @@ Findings of the first review
        0.53 mV rms.
      - costs margin on model_agreement
      - The model starts from the transistor run's integrator state and held residue.
-     - model_agreement (loop model not built yet).
+     - model_agreement, printed by the dc bench's post script.
 
 Cases of the second review
 --------------------------
@@ -93,10 +95,11 @@ Cases of the second review
      - With kit mismatch on 53 fF units the model gives 67 to 74 dB over seeds while the sndr
        row judges only the nominal case.
      - costs SNDR at mismatch seeds
-     - Not built yet: the loop model must hold the worst seed at each corner to 72 dB in a
-       project row, and Cs needs unit-element rotation or larger units with the opamp load
-       and power budgets redone.
-     - Pending row ``sndr_worst_seed``.
+     - The project row ``sndr_worst_seed`` holds every sample at every corner to 72 dB and is
+       missed: the groups of Cs, drawn as one capacitor each, leave level errors of a few
+       tenths of a millivolt that no loop shapes (finding 26). Data-weighted averaging of Cs
+       as 15 unit elements is the fix, not built.
+     - Row ``sndr_worst_seed`` of the model bench (pending).
    * - 2
      - A trim DAC whose series capacitor is never reset returns its charge in phase S, so the
        trim acts as a shaped quantizer offset while a phase-I step reads 0.3 mV.
@@ -264,3 +267,50 @@ Findings of the review of the converting modulator
        the compare switches are wider (``doc/failures.rst``).
      - Row ``quantizer_code_errors`` of the quantizer bench at every corner; the dc bench's
        residue span.
+
+Findings of the loop model
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With the rectangular window the 32000-clock record of an ideal loop read 83.0 dB at
+       -4 dBFS and 69.6 dB at -3.9 dBFS, because the shaped noise above the band leaks into it
+       through sidelobes that fall as 1/f.
+     - blocks sndr
+     - A Hann window on the same coherent record, the tone taken as its three bins and bins 0
+       and 1 left to the dc: 82.4 and 83.0 dB on the same two records.
+     - Tests hann-1 to hann-4 of ``tests/tcl/spectrum.test``; the sndr rows.
+   * - 26
+     - Over the five samples the model bench read 60.9 to 72.5 dB at tt and 60.4 to 73.6 dB
+       over the four corners. In scratch runs of the model on the parameters of the two worst
+       samples at tt, putting back the nominal Cs groups alone lifted them from 60.9 and
+       63.9 dB to 77.9 and 78.6 dB (noise off), while the nominal opamp gain, comparator
+       offset, offset, Cf or arrays moved them by 0.3 dB or less.
+     - costs SNDR at mismatch samples
+     - Not built: data-weighted averaging of Cs as 15 units of 53 fF, which shapes the level
+       errors of the feedback DAC.
+     - Row ``sndr_worst_seed`` of the model bench (pending).
+   * - 27
+     - The opamp's open-loop gain at tt moved from 68.6 dB nominal to 54.5 to 67.7 dB over the
+       five samples. The first-stage loads sense the common mode with a pair of NMOS on each
+       load node, whose differential conductances cancel only as far as the pair matches.
+     - costs gain margin and leak at mismatch samples
+     - None yet. The mend of the first stage's headroom (``fullscale_gain``) is to revisit the
+       loads. The model takes each sample's gain, so its leak follows.
+     - The gain printed by the model bench at every corner and sample.
+   * - 28
+     - The model's residue gain, set by the array and Cf capacitances and the opamp gain,
+       comes out at 0.999, while the dc bench fits k = 0.968 to the transistors at tt. Started
+       from the transistor state, the model gave the same codes for 10 clocks and then parted.
+     - costs margin on model_agreement
+     - None yet: the 128-clock means still agree (0.000 to 0.115 % FS over the corners). A
+       residue-gain parameter from a block run of a dump would close the gap.
+     - Rows model_agreement and residue_gain of the dc bench (through the shim).

@@ -429,3 +429,14 @@ the interpolated crossings came out equal and the post did not find the end of p
 the start of phase S. The non-overlap there is about 0.4 ns. A phase I end inside the time step
 that holds the start of phase S now counts as ahead of it; a phase I that ends a whole step
 after phase S starts still fails (tcltest cases post-20 and post-21).
+
+SNDR of the coherent record read with a rectangular window
+----------------------------------------------------------
+
+The plan read SNDR from 32000 clocks holding exactly 91 periods under a rectangular window.
+On an ideal loop the model read 83.0 dB at -4 dBFS but 69.6 dB at -3.9 dBFS, and over six
+noise seeds at tt 71.3 to 75.3 dB. The tone is coherent, but the shaped quantization noise
+above the band is not, and the rectangular window's sidelobes, which fall as 1/f, carry it
+into the band. A Hann window on the same record keeps the tone in three bins and reads 82.4
+and 83.0 dB on the two ideal records and 75.5 to 76.1 dB over the six seeds (scratch runs of
+the model). ``spectrum::hann_sndr_db`` is the measurement of the model bench.

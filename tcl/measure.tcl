@@ -117,12 +117,26 @@ proc measure::bits {values name} {
 # ngspice files
 
 # columns of a wrdata file (wr_singlescale, wr_vecnames) as a dict from name to list of doubles
-proc measure::read_wrdata {path} {
+proc measure::read_text {path} {
     if {[catch {open $path r} channel]} {
         fail "cannot read $path: $channel"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# a setting that the run's environment must give
+proc measure::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $env($name)
+}
+
+proc measure::read_wrdata {path} {
+    set text [read_text $path]
 
     set lines {}
     set number 0

@@ -327,7 +327,8 @@ proc deck::spiceinit {osdi_dir shim root} {
         {set numdgt=10}
     }
     lappend lines "osdi $osdi_dir/mosvar.osdi"
-    lappend lines "osdi $shim"
+    # no shim: the kit's own psp103, as signoff loads it
+    lappend lines [expr {$shim eq "" ? "osdi $osdi_dir/psp103.osdi" : "osdi $shim"}]
     lappend lines "osdi $osdi_dir/psp103_nqs.osdi"
     lappend lines "osdi $osdi_dir/r3_cmc.osdi"
     lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"

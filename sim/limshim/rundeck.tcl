@@ -134,6 +134,9 @@ close $f
 if {[catch {deck::header $corner $models $options 1} header]} {
     fail "corner $corner_name: $header"
 }
+set f [open [file join $dir header.spice] w]
+puts $f [join $header \n]
+close $f
 lappend header ".include cells.spice"
 set f [open [file join $dir run.sp] w]
 puts $f [join $header \n]
@@ -144,6 +147,12 @@ close $f
 
 set f [open [file join $dir .spiceinit] w]
 puts $f [join [deck::spiceinit $osdi $shim $root] \n]
+close $f
+
+# a post script's own block runs take the kit's models as signoff loads them, not the shim
+file mkdir [file join $dir kit]
+set f [open [file join $dir kit .spiceinit] w]
+puts $f [join [deck::spiceinit $osdi "" $root] \n]
 close $f
 
 set env(LIMSHIM_REPORT) [file join $dir limshim.txt]
@@ -176,6 +185,9 @@ if {[dict exists $bench post]} {
     set env(SIGNOFF_VDD) [dict get $corner vdd]
     set env(SIGNOFF_TEMP) [dict get $corner temp]
     set env(SIGNOFF_SEED) 1
+    set env(SIGNOFF_HEADER) [file join $dir header.spice]
+    set env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+    set env(SPICE_USERINIT_DIR) [file join $dir kit]
     if {[dict exists $corner params]} {
         dict for {k v} [dict get $corner params] {
             set env(SIGNOFF_[string toupper $k]) $v

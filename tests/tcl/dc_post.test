@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set post [file join $root benches dc_post.tcl]
-set saved_env [lmap name {SIGNOFF_DIR SIGNOFF_VDIG} {
+set saved_env [lmap name {SIGNOFF_DIR SIGNOFF_VDIG SIGNOFF_HEADER} {
     expr {[info exists env($name)] ? [list $name $env($name)] : [list $name]}
 }]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dc-post-test-[pid]]
@@ -137,12 +137,21 @@ proc write_record {path args} {
     return $loop
 }
 
-# exit status, printed figures (a dict) and whole output of dc_post.tcl on folder/dc.txt
+# the transistor figures alone: the model's agreement needs block runs, which these synthetic
+# records have no circuit for
+set driver [file join $scratch transistors.tcl]
+set f [open $driver w]
+puts $f [list source $post]
+puts $f {if {[catch dc::transistors message]} {puts stderr "dc_post: $message"; exit 1}}
+close $f
+
+# exit status, printed figures (a dict) and whole output of dc_post.tcl's transistor figures
+# on folder/dc.txt
 proc run_post {folder vdig} {
-    global env post
+    global env driver
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_VDIG) $vdig
-    set failed [catch {exec [info nameofexecutable] $post 2>@1} output]
+    set failed [catch {exec [info nameofexecutable] $driver 2>@1} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -315,6 +324,38 @@ test post-17 {a missing column fails} -setup {
     lassign [run_post $folder 1.2] failed figures output
     list $failed [string match "*dc.txt has no column v(xdut.phi)*" $output]
 } -result {1 1}
+
+test post-22 {agreement of two means in percent of full scale, in both orders} -setup {
+    source $post
+} -body {
+    set model {0.3 0.3024}
+    set transistors {0.3 0.3}
+    list [near [dc::agreement_pct_fs $model $transistors] 0.2 1e-9] \
+        [near [dc::agreement_pct_fs $transistors $model] 0.2 1e-9] \
+        [near [dc::agreement_pct_fs {-0.1 -0.1} {0.05 0.05}] 25.0 1e-9]
+} -result {1 1 1}
+
+test post-23 {agreement fails on unequal lengths, text and empty lists} -body {
+    list [catch {dc::agreement_pct_fs {0.3 0.3} {0.3}} one] \
+        [catch {dc::agreement_pct_fs {0.3 abc} {0.3 0.3}} two] \
+        [catch {dc::agreement_pct_fs {} {}} three] [string match "*2 levels*1*" $one]
+} -result {1 1 1 1}
+
+test post-25 {the first clock at which the model's levels part from the transistors'} -body {
+    list [dc::first_difference {0.22 0.308 0.396 0.22} {0.22 0.308 0.22 0.22}] \
+        [dc::first_difference {0.22 0.308 0.22 0.22} {0.22 0.308 0.396 0.22}] \
+        [dc::first_difference {0.22 0.308} {0.22 0.308}] [dc::first_difference {0.132 0.22} {0.22 0.22}] \
+        [catch {dc::first_difference {0.22} {0.22 0.308}}] [catch {dc::first_difference {x} {0.22}}]
+} -result {2 2 2 0 1 1}
+
+test post-24 {the whole post script fails without the block runs' header once its transistor figures are out} -body {
+    global env
+    set env(SIGNOFF_DIR) $ideal_folder
+    set env(SIGNOFF_VDIG) 1.2
+    unset -nocomplain env(SIGNOFF_HEADER)
+    set failed [catch {exec [info nameofexecutable] $post 2>@1} output]
+    list $failed [string match "*residue_span_mv = *" $output] [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1 1}
 
 file delete -force $scratch
 foreach saved $saved_env {

@@ -444,5 +444,25 @@ test steps-4 {one offset or a garbled one fails} -body {
     list [catch {measure::trim_steps {0.5}} one] $one [catch {measure::trim_steps {0.5 NaN}} nan] $nan
 } -result {1 {offsets has 1 values, at least 2 are needed} 1 {offsets[1] is not a finite number: "NaN"}}
 
+test text-1 {a file's text, and a missing file fails by name} -body {
+    set path [file join $scratch text.txt]
+    set f [open $path w]
+    puts -nonewline $f "one\ntwo"
+    close $f
+    list [measure::read_text $path] [catch {measure::read_text [file join $scratch none.txt]} message] \
+        [string match "*cannot read*none.txt*" $message]
+} -result [list "one\ntwo" 1 1]
+
+test setting-1 {a setting comes from the environment, and an unset or empty one fails} -body {
+    global env
+    set env(LUAZERO_TEST_SETTING) 1.2
+    set value [measure::setting LUAZERO_TEST_SETTING]
+    set env(LUAZERO_TEST_SETTING) ""
+    set empty [catch {measure::setting LUAZERO_TEST_SETTING} message]
+    unset env(LUAZERO_TEST_SETTING)
+    list $value $empty [string match "*LUAZERO_TEST_SETTING is not set*" $message] \
+        [catch {measure::setting LUAZERO_TEST_SETTING}]
+} -result {1.2 1 1 1}
+
 file delete -force $scratch
 cleanupTests

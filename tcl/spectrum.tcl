@@ -1,0 +1,134 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval spectrum {
+    # in-band noise below this share of the record's mean square (SNDR above 200 dB) is
+    # rounding in the samples and the sums, so it is treated as no noise at all
+    variable noise_floor 1e-20
+}
+
+# power of each listed bin k of the N-point DFT with a rectangular window, scaled as
+# (2/N)^2 |X_k|^2 / 2 so that a sine of amplitude A coherent in bin k reads A^2/2; note that
+# a dc level D reads 2 D^2 in bin 0 under the same scaling
+proc spectrum::bin_powers {samples bins} {
+    measure::vector $samples samples
+    set count [llength $samples]
+    if {[catch {llength $bins} length] || $length == 0} {
+        measure::fail "bins must be a non-empty list of bin numbers"
+    }
+    foreach k $bins {
+        if {![string is entier -strict $k] || $k < 0 || $k >= $count} {
+            measure::fail "bin \"$k\" is not an integer from 0 to [expr {$count - 1}]"
+        }
+    }
+
+    # twiddle table
+    set step [expr {2 * acos(-1) / $count}]
+    set cosines {}
+    set sines {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend cosines [expr {cos($step * $n)}]
+        lappend sines [expr {sin($step * $n)}]
+    }
+
+    # Use a direct sum over the table, not Goertzel. With 0.5 V of dc under a clean tone the
+    # Goertzel recursion rounds to about 170 dB in bins 1 to 500 of 32000 instead of reading
+    # no noise, while the table index k n mod N stays exact.
+    set scale [expr {2.0 / $count / $count}]
+    set powers {}
+    foreach k $bins {
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach x $samples {
+            set real [expr {$real + $x * [lindex $cosines $index]}]
+            set imaginary [expr {$imaginary + $x * [lindex $sines $index]}]
+            set index [expr {($index + $k) % $count}]
+        }
+        lappend powers [expr {$scale * ($real * $real + $imaginary * $imaginary)}]
+    }
+    return $powers
+}
+
+# 10 log10 of the power in tone_bin over the sum of the other bins from 1 to band_bins
+proc spectrum::sndr_db {samples tone_bin band_bins} {
+    measure::vector $samples samples
+    set count [llength $samples]
+    if {![string is entier -strict $band_bins] || $band_bins < 1 || 2 * $band_bins >= $count} {
+        measure::fail "band_bins \"$band_bins\" is not an integer from 1 to [expr {($count - 1) / 2}],\
+            below half the $count-point record"
+    }
+    if {![string is entier -strict $tone_bin] || $tone_bin < 1 || $tone_bin > $band_bins} {
+        measure::fail "tone_bin \"$tone_bin\" is not an integer from 1 to $band_bins"
+    }
+
+    set bins {}
+    for {set k 1} {$k <= $band_bins} {incr k} {
+        lappend bins $k
+    }
+    set powers [bin_powers $samples $bins]
+    set tone [lindex $powers [expr {$tone_bin - 1}]]
+
+    # sum the other bins on their own, because the total less the tone loses a small noise
+    # to rounding
+    set others [lreplace $powers [expr {$tone_bin - 1}] [expr {$tone_bin - 1}]]
+    set noise [tcl::mathop::+ 0.0 {*}$others]
+
+    return [ratio_db $samples $tone $noise "bin $tone_bin holds" "bins 1 to $band_bins hold"]
+}
+
+# tone over noise in dB, failing where either lies below the rounding of the record's mean
+# square; the two texts name the bins of each in a failure
+proc spectrum::ratio_db {samples tone noise tone_bins noise_bins} {
+    variable noise_floor
+    set square [tcl::mathop::+ 0.0 {*}[lmap x $samples {expr {$x * $x}}]]
+    set floor [expr {$noise_floor * $square / [llength $samples]}]
+    if {$tone <= $floor} {
+        measure::fail "$tone_bins no tone"
+    }
+    if {$noise <= $floor} {
+        measure::fail "$noise_bins no noise besides the tone, so the SNDR is not a figure"
+    }
+    return [expr {10 * log10($tone / $noise)}]
+}
+
+# SNDR of a coherent record under a Hann window: the tone is the sum of bins tone_bin - 1 to
+# tone_bin + 1, the noise the other bins from 2 to band_bins
+# A rectangular window leaks the shaped noise above the band into it through sidelobes that
+# fall only as 1/f: an ideal loop's 32000-clock record read 83.0 dB at -4 dBFS and 69.6 dB at
+# -3.9 dBFS. Hann sidelobes fall as 1/f^3. Both windows scale a coherent tone and white noise
+# alike over the bins summed, so the ratio needs no correction. Bins 0 and 1 hold the dc.
+proc spectrum::hann_sndr_db {samples tone_bin band_bins} {
+    measure::vector $samples samples
+    set count [llength $samples]
+    if {![string is entier -strict $band_bins] || $band_bins < 4 || 2 * $band_bins >= $count} {
+        measure::fail "band_bins \"$band_bins\" is not an integer from 4 to [expr {($count - 1) / 2}],\
+            below half the $count-point record"
+    }
+    if {![string is entier -strict $tone_bin] || $tone_bin < 3 || $tone_bin >= $band_bins} {
+        measure::fail "tone_bin \"$tone_bin\" is not an integer from 3 to [expr {$band_bins - 1}]"
+    }
+
+    set step [expr {2 * acos(-1) / $count}]
+    set index 0
+    set windowed [lmap x $samples {
+        set y [expr {$x * 0.5 * (1 - cos($step * $index))}]
+        incr index
+        set y
+    }]
+    set bins {}
+    for {set k 2} {$k <= $band_bins} {incr k} {
+        lappend bins $k
+    }
+    set tone 0.0
+    set noise 0.0
+    foreach k $bins power [bin_powers $windowed $bins] {
+        if {abs($k - $tone_bin) <= 1} {
+            set tone [expr {$tone + $power}]
+        } else {
+            set noise [expr {$noise + $power}]
+        }
+    }
+
+    return [ratio_db $windowed $tone $noise "bins [expr {$tone_bin - 1}] to [expr {$tone_bin + 1}] hold" \
+        "bins 2 to $band_bins hold"]
+}

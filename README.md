@@ -33,9 +33,12 @@ quantizer decks stop with 'timestep too small' before their records end, at a po
 with any change of the netlist (`doc/failures.rst`). Those rows stand in `signoff/pending` with
 reasons that start with 'tool:', and the same decks run through the project's Newton-limiting
 shim (see "Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer
-at tt to their rows, and `make limshim-corners` runs dc at the other corners. The opamp's gain
-at the full-scale state (row `fullscale_gain`) and at ss_hot (row `dc_gain` of
-`signoff/opamp.toml`), the loop model and the calibration logic stand in `signoff/pending` too.
+at tt to their rows, and `make limshim-corners` runs dc at the other corners. The loop model
+(see "Loop model" below) takes its parameters from block runs at each corner and mismatch
+sample and meets the sndr and offset_in_trim_range rows, while its per-sample SNDR misses the
+project row `sndr_worst_seed`. The opamp's gain at the full-scale state (row `fullscale_gain`)
+and at ss_hot (row `dc_gain` of `signoff/opamp.toml`), the worst mismatch sample's SNDR and the
+calibration logic stand in `signoff/pending` too.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
@@ -201,6 +204,75 @@ drawn.
 is generated and committed. The planted layout fault `tests/faults/pair_gate_on_wrong_input.patch`
 lands the gate strap of one inp unit on the inn track, and LVS must find it.
 
+## Loop model
+
+`model/luazero_loop.sv` is a real-number model of the loop in SystemVerilog, run by Icarus
+Verilog through its testbench `model/luazero_model_tb.sv`. Each clock it does what the circuit
+does: the tracking pair takes the integrator output, the pair converts it against its own group
+capacitors and the comparator offset, P dumps its residue and the held array dumps its own with
+swapped plates, and phase I moves the sampled input and the trim DAC's charge through the Cs
+groups onto Cf. Every charge transfer divides by Cf(1 + 1/A) plus the capacitance on the
+summing node over A, so finite gain gives both the gain error and the integrator's leak. Every
+capacitor is held per side, so mismatch enters as the block runs drew it. With ideal parameters
+the model gives, code for code, the sequence of `tests/tcl/reference_loop.tcl`, a short loop
+written from the loop equations (tests model-2 to model-4 of `tests/tcl/model.test`).
+
+Thermal noise is an estimate and is seeded: kT/C of Cs in both phases (4kT/Cs on the sampled
+input), kT/C of each array on its tracked value, and the opamp's noise sampled on the tracking
+pair. The last comes from `.noise`: the input-referred density at 1 MHz times the closed-loop
+noise gain over a one-pole noise bandwidth, which ngspice cannot give for a clocked circuit.
+
+The model bench (`benches/model.tcl`, a command bench) takes its parameters from block runs at
+its own corner and mismatch sample, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the
+opamp extracted from its layout (`model/extract.tcl`, decks in `benches/model/`):
+
+| parameters | block run |
+|---|---|
+| groups of Cs, Cf, the three arrays' groups and top plates, each trim bit | `caps.sp`: an ac drive on vrefp with each block in the state in which its charge reaches the integrator, read as the current of a held summing node, at one-hot codes |
+| opamp gain, closed-loop offset, noise density | `opamp.sp`: operating point under differential feedback, open-loop ac at 10 Hz, `.noise` |
+| comparator offset | `comparator.sp`: a 0.25 mV staircase of the input over 65 clocked decisions |
+| input-referred offset | `offset.sp`: the sampler, trim DAC, opamp and two tracking arrays with the input shorted, over eight clocks at codes 8 8 7 7 7 7 8 8, whose levels and states cancel; the opamp offset carried by the two dumping arrays is added |
+
+It then prints the offset before trim (mean output over 4032 clocks with the input shorted and
+the trim at code 64), the trim's reach to codes 0 and 127 and the offset's share of the reach on
+its side, and the SNDR of a -4 dBFS, 9.1 kHz sine over 32000 clocks after 512, with and without
+the noise estimate. The record holds exactly 91 periods and is read under a Hann window (tone in
+three bins, bins 0 and 1 left to the dc), because a rectangular window carries the shaped noise
+above the band into it (design review finding 25). One run takes about 3 CPU-minutes (181.7 s
+at tt by `/usr/bin/time`, alone), most of it in the offset transient.
+
+Figures from `signoff sim signoff/luazero.toml model` at each corner in a scratch copy of the
+work of this change, with the opamp extracted and five mismatch samples a corner:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| SNDR, nominal, noise estimate included (dB) | 76.8 | 75.9 | 77.0 | 76.2 | at least 72 (78 stretch) |
+| SNDR, nominal, noiseless (dB) | 84.1 | 82.4 | 81.8 | 80.7 | |
+| SNDR over the five samples (dB) | 60.9 to 72.5 | 60.4 to 71.1 | 60.5 to 71.6 | 61.4 to 73.6 | at least 72 (project row, pending) |
+| offset before trim over the samples (mV) | 1.31 to 2.51 | 1.09 to 2.44 | 0.83 to 2.84 | 1.55 to 2.64 | reported |
+| share of the trim range over the samples (%) | 7.0 to 13.4 | 5.9 to 13.0 | 4.5 to 14.9 | 8.3 to 14.1 | at most 100 |
+| trim reach to code 0 / 127, nominal (mV) | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.8 | |
+| opamp gain, nominal / over the samples (dB) | 68.6 / 54.5 to 67.7 | 65.8 / 54.5 to 66.4 | 74.9 / 52.7 to 73.5 | 69.9 / 53.8 to 69.0 | |
+
+The samples miss 72 dB because the Cs groups are drawn as one capacitor each, and their mismatch
+leaves level errors of a few tenths of a millivolt in the feedback DAC that no loop shapes: at
+tt, the nominal Cs groups put back alone lifted the two worst samples from 60.9 and 63.9 dB to
+77.9 and 78.6 dB with the noise off (scratch runs of the model on their parameters).
+Data-weighted averaging of Cs as 15 unit elements is the fix; it is not built
+(`signoff/pending`, `sndr_worst_seed`).
+
+The dc bench's post script runs the same block runs at its corner, starts the model from the
+transistor run's integrator state and held residue at the window's first clock, and prints the
+difference of the two 128-clock means as `agree_pct_fs` (row model_agreement). With the kit's
+model the dc deck stops, so the figure comes through the shim. In scratch runs of the dc deck
+through the shim on the work of this change (`make limshim-run` at tt, `make limshim-corners`),
+the model's mean was 299.06, 299.06, 300.44 and 299.75 mV at tt, ss_hot, ss_cold and ff_cold
+against the transistors' 299.06, 299.06, 299.75 and 299.75 mV, so agree_pct_fs read 0.000,
+0.000, 0.115 and 0.000 % FS (limit 0.2). At tt the model gave the transistors' codes for the
+first 10 clocks of the window and then parted from them: the model's residue gain, set by the
+array and Cf capacitances, is 0.999, while the dc bench fits 0.968 to the transistors (design
+review finding 28).
+
 ## Size and CPU time
 
 The whole circuit has 1,136 MOSFETs in its schematics (counted from the subcircuits, standard
@@ -248,8 +320,9 @@ them. Three scratch runs of the dc deck at nice 19 shared the machine with it; t
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
-kit's technology and PCells for the opamp's layout, Tcl 8.6 with tcllib
-(tcltest) for the bench post-processing, the measurements and their tests, Python 3 with numpy
+kit's technology and PCells for the opamp's layout, Icarus Verilog for the loop model, Tcl 8.6
+with tcllib (tcltest) for the bench post-processing, the measurements, the model's parameter
+extraction and their tests, Python 3 with numpy
 and pytest for the bench scripts that are still in Python (settle, stability, sine), a C compiler
 for the simulator aid below, and `signoff`, the sign-off command installed on the project's
 machines. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed
@@ -326,8 +399,11 @@ opamp and `make plots` redraws its plot in `doc/`.
 | `layout/` | the opamp's layout script and the script that plots a GDS (KLayout, Python) |
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
 | `tcl/measure.tcl` | the measurements in Tcl (wrdata reading, sampling, codes, start-up, dc window, residue gain and span, rotation, conversion time, trim steps) |
+| `tcl/spectrum.tcl` | bin powers and SNDR of a coherent record, rectangular and Hann |
+| `model/` | the loop model and its testbench (SystemVerilog), the parameter extraction from block runs and the model runner (Tcl) |
+| `benches/model/` | the block decks of the parameter extraction; `benches/model.tcl` is the model bench |
 | `python/luazero/measure.py` | the measurements still in Python (sinc3 tracking, phase margin, settling) |
-| `tests/tcl/` | tcltest tests of the Tcl scripts, the row checks of the shim runner and the shim on one kit NMOS; `tests/fixtures/` holds run headers that signoff wrote |
+| `tests/tcl/` | tcltest tests of the Tcl scripts, of the loop model against a reference loop, the row checks of the shim runner and the shim on one kit NMOS; `tests/fixtures/` holds run headers that signoff wrote |
 | `tests/unit/` | pytest tests of the Python measurements; `tests/cases/` holds hand-written inputs of both |
 | `sim/limshim/` | the Newton-limiting shim (C) and the Tcl scripts that run a deck through it and hold its rows |
 | `sim/crossed_corners.toml` | the crossed corners, outside the locked set |
