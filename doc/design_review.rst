@@ -35,9 +35,8 @@ Findings of the first review
      - Cs, P and H all carry C·Vos onto the summing node, so the offset is (Cs + 2Cq)/Cs·Vos.
      - blocks offset_in_trim_range
      - g = 1 gives 3·Vos; input devices of at least 40 um² each.
-     - offset_in_trim_range of the model bench: the offset adds the integrator's drift through
-       Cs (a transient of the phase-I circuit) and the opamp's closed-loop offset times the two
-       dumping arrays over Cs.
+     - offset_in_trim_range of the model bench, whose offset is the opamp's closed-loop offset
+       times (Cs + 2Cq)/Cs; switch injection is left out of it.
    * - 4
      - A 0.6 V summing-node common mode leaves an NMOS pair's tail in triode at ss_cold.
      - blocks phase_margin, settling
@@ -289,9 +288,9 @@ Findings of the loop model
        and 1 left to the dc: 82.4 and 83.0 dB on the same two records.
      - Tests hann-1 to hann-4 of ``tests/tcl/spectrum.test``; the sndr rows.
    * - 26
-     - Over the five samples the model bench read 60.9 to 72.5 dB at tt and 60.4 to 73.6 dB
+     - Over the five samples the model bench read 60.8 to 72.6 dB at tt and 60.3 to 74.0 dB
        over the four corners. In scratch runs of the model on the parameters of the two worst
-       samples at tt, putting back the nominal Cs groups alone lifted them from 60.9 and
+       samples at tt (with the offset of the first model bench), putting back the nominal Cs groups alone lifted them from 60.9 and
        63.9 dB to 77.9 and 78.6 dB (noise off), while the nominal opamp gain, comparator
        offset, offset, Cf or arrays moved them by 0.3 dB or less.
      - costs SNDR at mismatch samples
@@ -308,8 +307,9 @@ Findings of the loop model
      - The gain printed by the model bench at every corner and sample.
    * - 28
      - The model's residue gain, set by the array and Cf capacitances and the opamp gain,
-       comes out at 0.999, while the dc bench fits k = 0.968 to the transistors at tt. Started
-       from the transistor state, the model gave the same codes for 10 clocks and then parted.
+       comes out at 0.999, while the dc bench fits k = 0.962 to 0.981 to the transistors over
+       the corners. Started from the transistor state, the model gave the same codes for 3 to
+       13 clocks and then parted.
      - costs margin on model_agreement
      - None yet: the 128-clock means still agree (0.000 to 0.115 % FS over the corners). A
        residue-gain parameter from a block run of a dump would close the gap.

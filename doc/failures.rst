@@ -440,3 +440,19 @@ above the band is not, and the rectangular window's sidelobes, which fall as 1/f
 into the band. A Hann window on the same record keeps the tone in three bins and reads 82.4
 and 83.0 dB on the two ideal records and 75.5 to 76.1 dB over the six seeds (scratch runs of
 the model). ``spectrum::hann_sndr_db`` is the measurement of the model bench.
+
+CI past its time limit with the loop model
+------------------------------------------
+
+The clean-clone ``.ci/run`` of commit c70466d, the first with the model bench, passed its tests,
+but its specification rows took 4,932 s against 2,929 s before, and its planted faults ran past
+the 120 minutes of the whole run. Two causes were seen in the run's folders. The 20 sample runs
+of the model bench, about 3 CPU-minutes each, started ahead of the last trim samples, so the
+two trim runs of 25 CPU-minutes each started 55 minutes in. With a third fault in
+``signoff/luazero.toml`` signoff ran each fault two corners at a time, so the trim fault took
+two rounds of 23 minutes where it had taken one. The model's offset no longer comes from an
+88 CPU-s transient of the phase-I circuit but from the opamp's closed-loop offset, which brings
+a model run to about 2 CPU-minutes, and the sampler fault runs with ``--release`` only
+(``signoff/pending``, ``fault_model_circuit_release_only``). Moving the crossed-compensation
+fault to ``signoff/opamp.toml`` was tried and does not work: the opamp's own ac bench does not
+read the crossed capacitors as a loss of phase margin.

@@ -2,7 +2,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 
 namespace eval extract {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable decks {caps opamp comparator offset}
+    variable decks {caps opamp comparator}
     # the bench's references, as in every deck of the modulator
     variable vrefp 0.93
     variable vrefn 0.27
@@ -199,11 +199,12 @@ proc extract::comparator {log} {
     return [expr {-$span + $step * $middle}]
 }
 
-# input-referred offset: the integrator's drift a clock through Cs, and the opamp offset that
-# the two dumping arrays carry onto the summing node besides
-proc extract::input_offset {drift vos cs cf trim array gain} {
-    set transfer [expr {$cs / ($cf * (1 + 1.0 / $gain) + ($cs + $trim) / $gain)}]
-    return [expr {$drift / $transfer + $vos * 2 * $array / $cs}]
+# input-referred offset: Cs and the two dumping arrays each carry the opamp's closed-loop
+# offset onto the summing node every clock
+# Switch injection is left out: it is equal on both sides but for mismatch, and the
+# transient that would measure it cost 88 of the run's 180 CPU-s.
+proc extract::input_offset {vos cs array} {
+    return [expr {$vos * ($cs + 2 * $array) / $cs}]
 }
 
 # opamp noise sampled at the output in phase I, one pole at the closed-loop bandwidth: the
@@ -220,7 +221,6 @@ proc extract::parameters {dir header netlist temp seed} {
     set caps [capacitors [run_deck caps $dir $header $netlist]]
     set amplifier [opamp [run_deck opamp $dir $header $netlist]]
     set comparator_offset [comparator [run_deck comparator $dir $header $netlist]]
-    lassign [lindex [lines [run_deck offset $dir $header $netlist] integrator 3 offset] 0] start end clocks
 
     set gain [dict get $amplifier gain]
     set cs [expr {([sum $caps cs_p] + [sum $caps cs_n]) / 2}]
@@ -235,8 +235,7 @@ proc extract::parameters {dir header netlist temp seed} {
     }
     set array [expr {$arrays / 3}]
 
-    set drift [expr {([value $end "offset end"] - [value $start "offset start"]) / [value $clocks "offset clocks"]}]
-    set offset [input_offset $drift [dict get $amplifier vos] $cs $cf $trim $array $gain]
+    set offset [input_offset [dict get $amplifier vos] $cs $array]
     set beta [expr {$cf / ($cf + $cs + $trim)}]
     set noise [sampled_noise [dict get $amplifier density] [dict get $amplifier unity_hz] $beta]
 
@@ -245,7 +244,7 @@ proc extract::parameters {dir header netlist temp seed} {
         noise_on 1 seed $seed c_sum 0]
     set params [dict merge $params $caps]
     set info [dict create gain_db [dict get $amplifier gain_db] opamp_offset_mv [expr {[dict get $amplifier vos] * 1e3}] \
-        drift_uv [expr {$drift * 1e6}] comparator_offset_mv [expr {$comparator_offset * 1e3}] \
+        comparator_offset_mv [expr {$comparator_offset * 1e3}] \
         opamp_noise_uv [expr {$noise * 1e6}] noise_density_nv [expr {[dict get $amplifier density] * 1e9}] \
         cs_ff [expr {$cs * 1e15}] cf_ff [expr {$cf * 1e15}] array_ff [expr {$array * 1e15}] beta $beta]
     return [list $params $info]

@@ -103,14 +103,11 @@ test extract-7 {no turn, a reversed comparator, a count that disagrees and garbl
 
 # offset, noise and the opamp log
 
-test extract-8 {input offset: drift through Cs with finite gain, plus the dumping arrays' share of Vos} -body {
-    set ideal [extract::input_offset 1e-3 0 800e-15 800e-15 0 800e-15 1e30]
-    set lossy [extract::input_offset 1e-3 0 800e-15 800e-15 20e-15 800e-15 1000]
-    set dumps [extract::input_offset 0 0.5e-3 800e-15 800e-15 0 800e-15 1e30]
-    set half [extract::input_offset 1e-3 0 400e-15 800e-15 0 800e-15 1e30]
-    list [near $ideal 1e-3 1e-12] [near $lossy [expr {1e-3 * (1.001 + 1.025 / 1000)}] 1e-9] \
-        [near $dumps 1e-3 1e-12] [near $half 2e-3 1e-12]
-} -result {1 1 1 1}
+test extract-8 {input offset: the opamp offset carried by Cs and the two dumping arrays} -body {
+    list [near [extract::input_offset 1e-3 800e-15 800e-15] 3e-3 1e-12] \
+        [near [extract::input_offset -1e-3 800e-15 400e-15] -2e-3 1e-12] \
+        [near [extract::input_offset 1e-3 400e-15 800e-15] 5e-3 1e-12]
+} -result {1 1 1}
 
 test extract-9 {sampled opamp noise: density times sqrt(pi f / 2 beta)} -body {
     list [near [extract::sampled_noise 20e-9 100e6 0.5] [expr {20e-9 * sqrt(acos(-1) * 1e8)}] 1e-12] \

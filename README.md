@@ -231,27 +231,30 @@ opamp extracted from its layout (`model/extract.tcl`, decks in `benches/model/`)
 | groups of Cs, Cf, the three arrays' groups and top plates, each trim bit | `caps.sp`: an ac drive on vrefp with each block in the state in which its charge reaches the integrator, read as the current of a held summing node, at one-hot codes |
 | opamp gain, closed-loop offset, noise density | `opamp.sp`: operating point under differential feedback, open-loop ac at 10 Hz, `.noise` |
 | comparator offset | `comparator.sp`: a 0.25 mV staircase of the input over 65 clocked decisions |
-| input-referred offset | `offset.sp`: the sampler, trim DAC, opamp and two tracking arrays with the input shorted, over eight clocks at codes 8 8 7 7 7 7 8 8, whose levels and states cancel; the opamp offset carried by the two dumping arrays is added |
+
+The input-referred offset is the opamp's closed-loop offset times (Cs + 2 Cq)/Cs, because Cs and
+the two dumping arrays each carry it onto the summing node every clock. Switch injection, equal
+on both sides but for mismatch, is left out of it.
 
 It then prints the offset before trim (mean output over 4032 clocks with the input shorted and
 the trim at code 64), the trim's reach to codes 0 and 127 and the offset's share of the reach on
 its side, and the SNDR of a -4 dBFS, 9.1 kHz sine over 32000 clocks after 512, with and without
 the noise estimate. The record holds exactly 91 periods and is read under a Hann window (tone in
 three bins, bins 0 and 1 left to the dc), because a rectangular window carries the shaped noise
-above the band into it (design review finding 25). One run takes about 3 CPU-minutes (181.7 s
-at tt by `/usr/bin/time`, alone), most of it in the offset transient.
+above the band into it (design review finding 25). One run took 11 min 46 s of CPU for the six
+runs of `signoff sim` at tt, about 2 CPU-minutes each.
 
 Figures from `signoff sim signoff/luazero.toml model` at each corner in a scratch copy of the
 work of this change, with the opamp extracted and five mismatch samples a corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| SNDR, nominal, noise estimate included (dB) | 76.8 | 75.9 | 77.0 | 76.2 | at least 72 (78 stretch) |
-| SNDR, nominal, noiseless (dB) | 84.1 | 82.4 | 81.8 | 80.7 | |
-| SNDR over the five samples (dB) | 60.9 to 72.5 | 60.4 to 71.1 | 60.5 to 71.6 | 61.4 to 73.6 | at least 72 (project row, pending) |
-| offset before trim over the samples (mV) | 1.31 to 2.51 | 1.09 to 2.44 | 0.83 to 2.84 | 1.55 to 2.64 | reported |
-| share of the trim range over the samples (%) | 7.0 to 13.4 | 5.9 to 13.0 | 4.5 to 14.9 | 8.3 to 14.1 | at most 100 |
-| trim reach to code 0 / 127, nominal (mV) | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.8 | |
+| SNDR, nominal, noise estimate included (dB) | 76.4 | 75.9 | 76.8 | 76.1 | at least 72 (78 stretch) |
+| SNDR, nominal, noiseless (dB) | 84.0 | 81.6 | 81.3 | 79.8 | |
+| SNDR over the five samples (dB) | 60.8 to 72.6 | 60.5 to 71.3 | 60.3 to 71.7 | 61.3 to 74.0 | at least 72 (project row, pending) |
+| offset before trim over the samples (mV) | 0.20 to 4.65 | 0.00 to 4.61 | 0.59 to 4.80 | 0.44 to 4.76 | reported |
+| share of the trim range over the samples (%) | 1.1 to 24.8 | 0.0 to 24.5 | 3.2 to 25.7 | 2.3 to 25.4 | at most 100 |
+| trim reach to code 0 / 127, nominal (mV) | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.7 | -19.1 / 18.8 | |
 | opamp gain, nominal / over the samples (dB) | 68.6 / 54.5 to 67.7 | 65.8 / 54.5 to 66.4 | 74.9 / 52.7 to 73.5 | 69.9 / 53.8 to 69.0 | |
 
 The samples miss 72 dB because the Cs groups are drawn as one capacitor each, and their mismatch
@@ -264,14 +267,15 @@ Data-weighted averaging of Cs as 15 unit elements is the fix; it is not built
 The dc bench's post script runs the same block runs at its corner, starts the model from the
 transistor run's integrator state and held residue at the window's first clock, and prints the
 difference of the two 128-clock means as `agree_pct_fs` (row model_agreement). With the kit's
-model the dc deck stops, so the figure comes through the shim. In scratch runs of the dc deck
-through the shim on the work of this change (`make limshim-run` at tt, `make limshim-corners`),
-the model's mean was 299.06, 299.06, 300.44 and 299.75 mV at tt, ss_hot, ss_cold and ff_cold
-against the transistors' 299.06, 299.06, 299.75 and 299.75 mV, so agree_pct_fs read 0.000,
-0.000, 0.115 and 0.000 % FS (limit 0.2). At tt the model gave the transistors' codes for the
-first 10 clocks of the window and then parted from them: the model's residue gain, set by the
-array and Cf capacitances, is 0.999, while the dc bench fits 0.968 to the transistors (design
-review finding 28).
+model the dc deck stops, so the figure comes through the shim. The dc deck through the shim
+at tt (`make limshim-run`) and at the other corners (`make limshim-corners`) ran in scratch
+copies of this change, and its post script ran again on their records once the model's offset
+came from the opamp alone: the model's mean was 299.06, 299.06, 300.44 and 300.44 mV at tt,
+ss_hot, ss_cold and ff_cold against the transistors' 299.06, 299.06, 299.75 and 299.75 mV, so
+agree_pct_fs read 0.000, 0.000, 0.115 and 0.115 % FS (limit 0.2). The model gave the
+transistors' codes for the first 13, 6, 3 and 7 clocks of the window and then parted from them:
+its residue gain, set by the array and Cf capacitances, is 0.999, while the dc bench fits 0.962
+to 0.981 to the transistors (design review finding 28).
 
 ## Size and CPU time
 
