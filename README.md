@@ -321,6 +321,13 @@ caught, and the shim's dc, sine and quantizer runs at tt (2,563, 2,630 and 670 s
 them. Three scratch runs of the dc deck at nice 19 shared the machine with it; the run of
 75bdb3a, alone on the machine, took 3,027 s.
 
+The clean-clone run of commit c70466d, the first with the loop model, exited 0 after 7,820 s,
+over the 120 minutes that CI allows: its specification rows took 4,932 s and its three faults
+2,834 s, with the shim's dc, sine and quantizer runs (3,478, 3,447 and 889 s) beside them
+(`doc/failures.rst`). The commit after it makes a model run about 2 CPU-minutes and runs the
+sampler fault with `--release` only; it was not run whole on a clean clone
+(`signoff/pending`, ci_time).
+
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
