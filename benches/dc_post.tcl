@@ -203,23 +203,24 @@ proc dc::figures {data vdig} {
         rprev [expr {[lindex $phase_i_w 0] - [lindex $converted 0]}]]
 }
 
-# difference of two means in percent of full scale
-proc dc::agreement_pct_fs {model transistors} {
+# the model's and the transistors' levels over one window
+proc dc::paired {model transistors} {
     measure::vector $model model
     measure::vector $transistors transistors
     if {[llength $model] != [llength $transistors]} {
         measure::fail "the model gives [llength $model] levels, the transistors [llength $transistors]"
     }
+}
+
+# difference of two means in percent of full scale
+proc dc::agreement_pct_fs {model transistors} {
+    paired $model $transistors
     return [expr {abs([measure::mean $model] - [measure::mean $transistors]) / $measure::full_scale * 100}]
 }
 
 # first clock at which two level sequences differ, or their length where none does
 proc dc::first_difference {model transistors} {
-    measure::vector $model model
-    measure::vector $transistors transistors
-    if {[llength $model] != [llength $transistors]} {
-        measure::fail "the model gives [llength $model] levels, the transistors [llength $transistors]"
-    }
+    paired $model $transistors
     set clock 0
     foreach a $model b $transistors {
         if {abs($a - $b) > 1e-9} {
@@ -251,10 +252,7 @@ proc dc::agreement {start dir header netlist temp} {
 proc dc::transistors {} {
     global env
     measure::setting SIGNOFF_DIR
-    if {![info exists env(SIGNOFF_VDIG)]} {
-        measure::fail "SIGNOFF_VDIG is not set"
-    }
-    set vdig [measure::number $env(SIGNOFF_VDIG) SIGNOFF_VDIG]
+    set vdig [measure::number [measure::setting SIGNOFF_VDIG] SIGNOFF_VDIG]
     if {$vdig < 1.08 - 1e-9 || $vdig > 1.32 + 1e-9} {
         measure::fail "SIGNOFF_VDIG is $vdig V, the logic supply lies from 1.08 to 1.32 V"
     }

@@ -2,7 +2,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 
 namespace eval extract {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable decks {caps opamp comparator}
     # the bench's references, as in every deck of the modulator
     variable vrefp 0.93
     variable vrefn 0.27
@@ -78,10 +77,6 @@ proc extract::lines {log keyword count name} {
     return $result
 }
 
-proc extract::value {text name} {
-    return [measure::number $text $name]
-}
-
 # group capacitances: the p side's group k is on vrefp alone at code 2^k, and the n side's
 # group k is the one missing from the n side's total at that code
 proc extract::capacitors {log} {
@@ -90,7 +85,7 @@ proc extract::capacitors {log} {
     foreach fields [lines $log code 13 caps] {
         set code [lindex $fields 0]
         set values [lmap index {2 3 5 6 8 9 11 12} {
-            value [lindex $fields $index] "caps code $code"
+            measure::number [lindex $fields $index] "caps code $code"
         }]
         dict set by_code $code $values
     }
@@ -114,7 +109,7 @@ proc extract::capacitors {log} {
 
     set trim {}
     foreach fields [lines $log trim 3 caps] {
-        dict set trim [lindex $fields 0] [lmap v [lrange $fields 1 2] {value $v "caps trim"}]
+        dict set trim [lindex $fields 0] [lmap v [lrange $fields 1 2] {measure::number $v "caps trim"}]
     }
     for {set bit -1} {$bit < 7} {incr bit} {
         if {![dict exists $trim $bit]} {
@@ -133,13 +128,13 @@ proc extract::capacitors {log} {
     }
 
     lassign [lindex [lines $log cf 2 caps] 0] cf_p cf_n
-    dict set result cf_p [value $cf_p "caps cf"]
-    dict set result cf_n [value $cf_n "caps cf"]
+    dict set result cf_p [measure::number $cf_p "caps cf"]
+    dict set result cf_n [measure::number $cf_n "caps cf"]
 
     set top [lindex [lines $log top 9 caps] 0]
     foreach array {a b c} position {1 4 7} {
         foreach side {p n} offset {0 1} {
-            set reading [value [lindex $top [expr {$position + $offset}]] "caps top"]
+            set reading [measure::number [lindex $top [expr {$position + $offset}]] "caps top"]
             set groups 0.0
             foreach k {3 2 1 0} {
                 set groups [expr {$groups + [dict get $result arr_${array}_$side$k]}]
@@ -167,8 +162,8 @@ proc extract::opamp {log} {
     lassign [lindex [lines $log offset 2 opamp] 0] input output
     lassign [lindex [lines $log gain 2 opamp] 0] gain_db unity
     lassign [lindex [lines $log noise 1 opamp] 0] density
-    set gain [expr {pow(10.0, [value $gain_db "opamp gain"] / 20.0)}]
-    set offset [expr {[value $output "opamp output"] / $gain - [value $input "opamp input"]}]
+    set gain [expr {pow(10.0, [measure::number $gain_db "opamp gain"] / 20.0)}]
+    set offset [expr {[measure::number $output "opamp output"] / $gain - [measure::number $input "opamp input"]}]
     return [dict create gain $gain gain_db $gain_db vos $offset \
         unity_hz [measure::positive $unity "opamp unity-gain frequency"] \
         density [measure::positive $density "opamp noise density"]]
@@ -181,7 +176,7 @@ proc extract::comparator {log} {
     set step [measure::positive $step "comparator step"]
     set span [measure::positive $span "comparator span"]
     set decisions [lmap fields [lines $log k 3 comparator] {
-        expr {[value [lindex $fields 1] "comparator outp"] > [value [lindex $fields 2] "comparator outn"]}
+        expr {[measure::number [lindex $fields 1] "comparator outp"] > [measure::number [lindex $fields 2] "comparator outn"]}
     }]
     if {[llength $decisions] != $steps} {
         measure::fail "comparator: [llength $decisions] decisions, $steps steps"

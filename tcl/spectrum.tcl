@@ -49,17 +49,23 @@ proc spectrum::bin_powers {samples bins} {
     return $powers
 }
 
-# 10 log10 of the power in tone_bin over the sum of the other bins from 1 to band_bins
-proc spectrum::sndr_db {samples tone_bin band_bins} {
+# a record, a band of lowest_band or more bins below half its length, and a tone bin from
+# lowest_tone to highest_tone
+proc spectrum::check_bins {samples tone_bin band_bins lowest_band lowest_tone highest_tone} {
     measure::vector $samples samples
     set count [llength $samples]
-    if {![string is entier -strict $band_bins] || $band_bins < 1 || 2 * $band_bins >= $count} {
-        measure::fail "band_bins \"$band_bins\" is not an integer from 1 to [expr {($count - 1) / 2}],\
+    if {![string is entier -strict $band_bins] || $band_bins < $lowest_band || 2 * $band_bins >= $count} {
+        measure::fail "band_bins \"$band_bins\" is not an integer from $lowest_band to [expr {($count - 1) / 2}],\
             below half the $count-point record"
     }
-    if {![string is entier -strict $tone_bin] || $tone_bin < 1 || $tone_bin > $band_bins} {
-        measure::fail "tone_bin \"$tone_bin\" is not an integer from 1 to $band_bins"
+    if {![string is entier -strict $tone_bin] || $tone_bin < $lowest_tone || $tone_bin > $highest_tone} {
+        measure::fail "tone_bin \"$tone_bin\" is not an integer from $lowest_tone to $highest_tone"
     }
+}
+
+# 10 log10 of the power in tone_bin over the sum of the other bins from 1 to band_bins
+proc spectrum::sndr_db {samples tone_bin band_bins} {
+    check_bins $samples $tone_bin $band_bins 1 1 $band_bins
 
     set bins {}
     for {set k 1} {$k <= $band_bins} {incr k} {
@@ -98,15 +104,8 @@ proc spectrum::ratio_db {samples tone noise tone_bins noise_bins} {
 # -3.9 dBFS. Hann sidelobes fall as 1/f^3. Both windows scale a coherent tone and white noise
 # alike over the bins summed, so the ratio needs no correction. Bins 0 and 1 hold the dc.
 proc spectrum::hann_sndr_db {samples tone_bin band_bins} {
-    measure::vector $samples samples
+    check_bins $samples $tone_bin $band_bins 4 3 [expr {$band_bins - 1}]
     set count [llength $samples]
-    if {![string is entier -strict $band_bins] || $band_bins < 4 || 2 * $band_bins >= $count} {
-        measure::fail "band_bins \"$band_bins\" is not an integer from 4 to [expr {($count - 1) / 2}],\
-            below half the $count-point record"
-    }
-    if {![string is entier -strict $tone_bin] || $tone_bin < 3 || $tone_bin >= $band_bins} {
-        measure::fail "tone_bin \"$tone_bin\" is not an integer from 3 to [expr {$band_bins - 1}]"
-    }
 
     set step [expr {2 * acos(-1) / $count}]
     set index 0

@@ -241,8 +241,8 @@ the trim at code 64), the trim's reach to codes 0 and 127 and the offset's share
 its side, and the SNDR of a -4 dBFS, 9.1 kHz sine over 32000 clocks after 512, with and without
 the noise estimate. The record holds exactly 91 periods and is read under a Hann window (tone in
 three bins, bins 0 and 1 left to the dc), because a rectangular window carries the shaped noise
-above the band into it (design review finding 25). One run took 11 min 46 s of CPU for the six
-runs of `signoff sim` at tt, about 2 CPU-minutes each.
+above the band into it (design review finding 25). The six runs of `signoff sim` at tt took 11 min
+46 s of CPU together, and one nominal run at tt alone took 112 s by `/usr/bin/time`.
 
 Figures from `signoff sim signoff/luazero.toml model` at each corner in a scratch copy of the
 work of this change, with the opamp extracted and five mismatch samples a corner:
@@ -311,7 +311,13 @@ ramp, the reset and 145 clocks in the clean-clone run of commit 75bdb3a, at full
 core of its own beside the sign-off runs, which is about 14.0 CPU-s a clock with the ramp and
 reset counted in. The extracted opamp costs about 8 % more: two scratch runs of the dc deck at
 tt side by side on the cells of 557cb4c took 2,431 s of analysis with it and 2,253 s with the
-schematic opamp. The aim is 15 CPU-s a clock at ss_cold (`signoff/pending`, cpu_per_clock).
+schematic opamp. On the cells and extracted opamp of commit c70466d, which are those of
+557cb4c, the dc deck through the shim at tt took 3,359 CPU-s by `time` for `make limshim-run`
+(the post script's block runs, about 140 CPU-s, included), with four other ngspice runs on the
+machine, so about 20.6 CPU-s for each of the record's 156 clocks with the ramp and reset
+counted in. At ss_cold, in `make limshim-corners` beside the two other corners and two more
+runs, its analysis took 3,273 s of elapsed time, about 21 s a clock. The aim is 15 CPU-s a
+clock at ss_cold (`signoff/pending`, cpu_per_clock).
 
 A clean-clone `.ci/run` of commit 557cb4c (empty HOME, `../shared` beside it, 8 cores) took
 3,968 s of wall time and ended with exit 0, both configurations SIGNOFF OPEN: 98 pytest and 195
