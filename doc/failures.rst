@@ -456,3 +456,14 @@ a model run to about 2 CPU-minutes, and the sampler fault runs with ``--release`
 (``signoff/pending``, ``fault_model_circuit_release_only``). Moving the crossed-compensation
 fault to ``signoff/opamp.toml`` was tried and does not work: the opamp's own ac bench does not
 read the crossed capacitors as a loss of phase margin.
+
+SNDR of the mismatch samples below 72 dB
+----------------------------------------
+
+The model bench read 60.3 to 74.0 dB over the five mismatch samples at the four corners, with
+sample 3 the worst at each (``signoff sim`` of the model bench in scratch copies), while the
+nominal runs read 75.9 to 76.8 dB. The Cs groups are each drawn as one capacitor, and their
+mismatch of 0.1 to 0.3 % leaves level errors in the feedback DAC that the loop does not shape.
+With the nominal Cs groups put back alone, the two worst samples at tt rose to 77.9 and 78.6 dB
+(scratch runs of the model, noise off). The fix is data-weighted averaging of Cs as 15 unit
+elements. It is not built, and ``sndr_worst_seed`` stays in ``signoff/pending``.
