@@ -107,14 +107,18 @@ crossed: $(LIMSHIM) $(EXTRACTED)
 	echo "== summary"; printf "$$table"; \
 	exit $$status
 
-# the sign-off of every configuration, with the shim's benches running beside it; signoff
-# runs at a lower priority so that the two long shim runs keep a core each (its own runs
-# are bounded by their bench minutes, the shim's runs by nothing but the CI limit)
+# the sign-off of every configuration, with the shim's benches and the unit tests running
+# beside it; the shim's dc and sine runs are the longest of CI, so they start first, and signoff
+# runs at a lower priority so that they keep a core each (its own runs are bounded by their
+# bench minutes, the shim's runs by nothing but the CI limit)
 # the extracted netlists are made first, because signoff run empties build/signoff/<config>/
 # and two signoff commands at once in one checkout mix their folders
-check: test layout $(EXTRACTED)
-	@mkdir -p build
-	@$(MAKE) --no-print-directory limshim > build/limshim.log 2>&1 & shim=$$!; \
+# tcl/cpu_watch.tcl notes the CPU of every simulator process by its run folder throughout
+check: layout $(EXTRACTED) $(LIMSHIM)
+	@mkdir -p build; rm -f build/cpu.stop build/cpu.tsv
+	@$(TCLSH) tcl/cpu_watch.tcl build/cpu.tsv build/cpu.stop & watch=$$!; \
+	$(MAKE) --no-print-directory limshim > build/limshim.log 2>&1 & shim=$$!; \
+	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -125,9 +129,15 @@ check: test layout $(EXTRACTED)
 			*) echo "$$config: $$verdict"; status=1 ;; \
 		esac; \
 	done; \
+	echo "== unit tests"; \
+	if wait $$tests; then cat build/test.log; \
+	else cat build/test.log; echo "tests: FAILED"; status=1; fi; \
 	echo "== simulator aid: benches through the Newton-limiting shim (not a sign-off)"; \
 	if wait $$shim; then cat build/limshim.log; \
 	else cat build/limshim.log; echo "limshim: FAILED"; status=1; fi; \
+	touch build/cpu.stop; wait $$watch || status=1; \
+	echo "== CPU of each run (tcl/cpu_watch.tcl)"; \
+	$(TCLSH) tcl/cpu_report.tcl build/cpu.tsv || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -139,7 +139,8 @@ proc dc::figures {data vdig} {
     # phase S n - 1
     set times [lmap edge $edges {expr {$edge + $code_delay}}]
     set bits [lmap bit {3 2 1 0} {measure::sample $t [measure::column $data v(code$bit) dc.txt] $times}]
-    set levels [measure::code_level [measure::codes $bits $vdig]]
+    set codes [measure::codes $bits $vdig]
+    set levels [measure::code_level $codes]
 
     set startup [measure::startup_clocks $levels $ideal $startup_tolerance $startup_window]
     measure::say startup_clocks $startup %d
@@ -175,7 +176,8 @@ proc dc::figures {data vdig} {
     lassign [outputs $data $phase_s_times] phase_s_outp phase_s_outn phase_s_w
     set converted [lrange $levels $first [expr {$last + 1}]]
 
-    measure::say residue_gain [measure::residue_gain $phase_i_w $phase_s_w $converted] %.4g
+    set gain [measure::residue_gain $phase_i_w $phase_s_w $converted]
+    measure::say residue_gain $gain %.4g
 
     # the residue is taken on the state the arrays tracked, because the track switches kick
     # the outputs when they open in the gap ahead of phase S
@@ -199,8 +201,9 @@ proc dc::figures {data vdig} {
 
     # the model's start: the state that the window's first conversion took, and the residue
     # that the array holding from the clock before still carries
-    return [dict create window $window w0 [lindex $phase_i_w 1] \
-        rprev [expr {[lindex $phase_i_w 0] - [lindex $converted 0]}]]
+    return [dict create window $window codes [lrange $codes $start [expr {$start + $window_clocks - 1}]] \
+        w0 [lindex $phase_i_w 1] rprev [expr {[lindex $phase_i_w 0] - [lindex $converted 0]}] \
+        phase_i_w $phase_i_w phase_s_w $phase_s_w converted $converted residue_gain $gain]
 }
 
 # the model's and the transistors' levels over one window
@@ -231,22 +234,123 @@ proc dc::first_difference {model transistors} {
     return $clock
 }
 
-# the loop model, with its parameters from block runs at this corner, from the transistor
-# run's state over the same window
-proc dc::agreement {start dir header netlist temp} {
+# k fitted to the model's own record, with the clock ahead of the window entering as the
+# start's held residue alone, as it does in the transistors' fit
+proc dc::model_residue_gain {start record} {
+    set w0 [dict get $start w0]
+    set rprev [dict get $start rprev]
+    set before [list $rprev $w0 {*}[lrange [dict get $record phase_i] 0 end-1]]
+    set after [list $rprev {*}[dict get $record phase_s]]
+    set levels [list 0.0 {*}[measure::code_level [dict get $record codes]]]
+    return [measure::residue_gain $before $after $levels]
+}
+
+proc dc::k_error {model transistors} {
+    return [expr {abs([measure::number $model "model k"] - [measure::number $transistors "transistor k"])}]
+}
+
+# largest difference of the model's integrator from the transistors' at the phase ends
+# Model clock n takes window code n, the conversion of phase S start - 1 + n. Both transistor
+# lists begin one clock ahead of the window (phase S start - 2), so that clock's phase S end is
+# phase_s_w(n + 1) and its phase I end, the state that clock n + 1 converts, is
+# phase_i_w(n + 2). The phase I end of the window's last clock was not sampled, so that clock
+# is compared at its phase S end alone.
+proc dc::replay_difference {record phase_i_w phase_s_w} {
+    set model_s [measure::vector [dict get $record phase_s] "model phase S ends"]
+    set model_i [measure::vector [dict get $record phase_i] "model phase I ends"]
+    measure::vector $phase_i_w "transistor phase I ends"
+    measure::vector $phase_s_w "transistor phase S ends"
+    set count [llength $model_s]
+    if {[llength $model_i] != $count || [llength $phase_i_w] != $count + 1
+            || [llength $phase_s_w] != $count + 1} {
+        measure::fail "the model's record holds [llength $model_s] and [llength $model_i] phase ends,\
+            the transistors' [llength $phase_s_w] and [llength $phase_i_w]; one more clock is needed from the\
+            transistors than the model runs"
+    }
+    set largest 0.0
+    foreach model $model_s transistors [lrange $phase_s_w 1 end] {
+        set largest [expr {max($largest, abs($model - $transistors))}]
+    }
+    foreach model [lrange $model_i 0 end-1] transistors [lrange $phase_i_w 2 end] {
+        set largest [expr {max($largest, abs($model - $transistors))}]
+    }
+    return $largest
+}
+
+# the transistors' state at each window clock n: the integrator output that it converts,
+# phase_i_w(n + 1), and the residue that the array holding from the clock before carries,
+# phase_i_w(n) against the level converted from it
+proc dc::restart_states {phase_i_w converted} {
+    measure::vector $phase_i_w "transistor phase I ends" 2
+    measure::vector $converted "converted levels" 2
+    if {[llength $phase_i_w] != [llength $converted]} {
+        measure::fail "[llength $phase_i_w] phase I ends against [llength $converted] converted levels"
+    }
+    return [lmap w [lrange $phase_i_w 0 end-1] w0 [lrange $phase_i_w 1 end] y [lrange $converted 0 end-1] {
+        list $w0 [expr {$w - $y}]
+    }]
+}
+
+# the model from the transistor run's state over the same window: on its own decisions for
+# the agreement and k, then on the transistors' codes for the replay
+proc dc::model {start dir params} {
     variable ideal
     set window [dict get $start window]
-    lassign [extract::parameters [file join $dir blocks] $header $netlist $temp 1] params
-    dict set params noise_on 0
-    set path [file join $dir params_noiseless.txt]
-    extract::write_params $params $path
+    set clocks [llength $window]
     set image [loop::build [file join $dir model]]
-    set codes [loop::run $image $path [file join $dir model_codes.txt] mode dc x $ideal \
-        clocks [llength $window] w0 [dict get $start w0] rprev [dict get $start rprev] trim 64 cal_short 0]
+    set settings [list mode dc x $ideal clocks $clocks w0 [dict get $start w0] rprev [dict get $start rprev] \
+        trim 64 cal_short 0]
+
+    set path [file join $dir model_record.txt]
+    set codes [loop::run $image $params [file join $dir model_codes.txt] {*}$settings record $path]
+    set record [loop::read_record $path $clocks]
+    if {[dict get $record codes] ne $codes} {
+        measure::fail "the model's record and its codes differ"
+    }
     set levels [measure::code_level $codes]
     measure::say model_mean_mv [expr {[measure::mean $levels] * 1e3}]
     measure::say model_same_clocks [first_difference $levels $window] %d
     measure::say agree_pct_fs [agreement_pct_fs $levels $window]
+
+    set gain [model_residue_gain $start $record]
+    measure::say model_residue_gain $gain %.4g
+    measure::say model_k_error [k_error $gain [dict get $start residue_gain]] %.4g
+
+    set replay [file join $dir replay_codes.txt]
+    loop::write_codes $replay [dict get $start codes]
+    set path [file join $dir replay_record.txt]
+    set replayed [loop::run $image $params [file join $dir replay_out.txt] {*}$settings replay $replay record $path]
+    if {$replayed ne [dict get $start codes]} {
+        measure::fail "the model did not take the replayed codes"
+    }
+    set record [loop::read_record $path $clocks]
+    set difference [replay_difference $record [dict get $start phase_i_w] [dict get $start phase_s_w]]
+    measure::say replay_max_mv [expr {$difference * 1e3}]
+
+    # The replay above runs the loop open, so differences pile up by about 1/(1 - k): a
+    # constant input error of 0.1 mV reads about 0.3 V by the window's end at k = 0.97, and a
+    # model with less residue feedback piles up less. This replay starts every clock afresh
+    # from the transistors' state, so that it holds one clock's error alone.
+    set states [file join $dir restart_states.txt]
+    loop::write_states $states [restart_states [dict get $start phase_i_w] [dict get $start converted]]
+    set path [file join $dir restart_record.txt]
+    set replayed [loop::run $image $params [file join $dir restart_out.txt] {*}$settings \
+        replay $replay restarts $states record $path]
+    if {$replayed ne [dict get $start codes]} {
+        measure::fail "the model did not take the replayed codes at its restarts"
+    }
+    set record [loop::read_record $path $clocks]
+    set difference [replay_difference $record [dict get $start phase_i_w] [dict get $start phase_s_w]]
+    measure::say replay_step_max_mv [expr {$difference * 1e3}]
+}
+
+# the model's parameters from block runs at this corner, noise off
+proc dc::agreement {start dir header netlist temp} {
+    lassign [extract::parameters [file join $dir blocks] $header $netlist $temp 1] params
+    dict set params noise_on 0
+    set path [file join $dir params_noiseless.txt]
+    extract::write_params $params $path
+    model $start $dir $path
 }
 
 proc dc::transistors {} {

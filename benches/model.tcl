@@ -16,6 +16,14 @@ namespace eval model {
     variable dc_skip 64
 }
 
+# the noise estimate less the opamp noise frozen on the plates that leave the summing nodes
+proc model::unfrozen {params path} {
+    dict set params frozen_i_v 0
+    dict set params frozen_s_v 0
+    extract::write_params $params $path
+    return $path
+}
+
 proc model::noiseless {params path} {
     dict set params noise_on 0
     extract::write_params $params $path
@@ -70,6 +78,7 @@ proc model::main {} {
     set noisy [file join $dir params.txt]
     extract::write_params $params $noisy
     set quiet [noiseless $params [file join $dir params_noiseless.txt]]
+    set unfrozen [unfrozen $params [file join $dir params_unfrozen.txt]]
     set image [loop::build [file join $dir model]]
 
     # offset before trim and the trim's reach either side of code 64
@@ -82,8 +91,8 @@ proc model::main {} {
     measure::say trim_high_mv [expr {$high * 1e3}]
     measure::say trim_range_pct [trim_range_pct $offset $low $high]
 
-    # sndr, with the noise estimate and without it
-    foreach {name params_file} [list sndr_db $noisy sndr_noiseless_db $quiet] {
+    # sndr with the noise estimate, without its frozen opamp noise and without any noise
+    foreach {name params_file} [list sndr_db $noisy sndr_unfrozen_db $unfrozen sndr_noiseless_db $quiet] {
         set codes [loop::run $image $params_file [file join $dir $name.txt] mode sine \
             clocks $record settle $settle periods $periods dbfs $dbfs]
         if {[llength $codes] != $record} {

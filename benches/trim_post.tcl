@@ -5,9 +5,9 @@ source [file join $root tcl measure.tcl]
 namespace eval trim {
     variable codes_file [file join $::root benches trim_codes.inc]
     variable code_count 128
-    variable codes_per_group 4
     variable bits 7
     variable before_edge 3e-9
+    variable clock 312.5e-9
 }
 
 # code and reset sources
@@ -22,7 +22,7 @@ proc trim::read_sources {path} {
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
+        if {$line eq "" || [string index $line 0] eq "*" || [string match -nocase ".param *" $line]} {
             continue
         }
         if {![regexp -nocase {^(v\S+)\s+\S+\s+0\s+pwl\s*\(([^()]*)\)$} $line -> name text]} {
@@ -97,23 +97,56 @@ proc trim::code {sources time} {
     return $code
 }
 
-# middle of every falling edge of a pwl source
-proc trim::falls {points} {
+# middle of every edge of a pwl source from one level to the other
+proc trim::edges {points from to} {
     set result {}
     foreach {t0 l0} [lrange $points 0 end-2] {t1 l1} [lrange $points 2 end] {
-        if {$l0 == 1 && $l1 == 0} {
+        if {$l0 == $from && $l1 == $to} {
             lappend result [expr {($t0 + $t1) / 2}]
         }
     }
     return $result
 }
 
+proc trim::falls {points} {
+    return [edges $points 1 0]
+}
+
+proc trim::rises {points} {
+    return [edges $points 0 1]
+}
+
+# number of code clocks of each group: the group runs from a reset release to the next reset,
+# one settling clock and then one clock a code
+proc trim::group_lengths {sources} {
+    variable clock
+    set reset [dict get $sources vrst]
+    set lengths {}
+    foreach release [falls $reset] {
+        set next {}
+        foreach rise [rises $reset] {
+            if {$rise > $release} {
+                set next $rise
+                break
+            }
+        }
+        if {$next eq ""} {
+            measure::fail [format "the group released at %.6g s has no reset after it" $release]
+        }
+        set clocks [expr {round(($next - $release) / $clock) - 1}]
+        if {$clocks < 1 || abs(($next - $release) / $clock - 1 - $clocks) > 0.01} {
+            measure::fail [format "the group released at %.6g s holds no whole number of code clocks" $release]
+        }
+        lappend lengths $clocks
+    }
+    return $lengths
+}
+
 # figures
 
 # integrator output at the end of the settling clock and of each code clock of the group
 # released at release, and the code that the code file sets in the phase I of each code clock
-proc trim::group {t w edges release sources} {
-    variable codes_per_group
+proc trim::group {t w edges release sources codes_per_group} {
     variable before_edge
     set following {}
     foreach edge $edges {
@@ -138,10 +171,8 @@ proc trim::group {t w edges release sources} {
     return [list $levels $codes]
 }
 
-proc trim::figures {data vdig sources} {
+proc trim::figures {data vdig sources every} {
     variable code_count
-    variable codes_per_group
-    set groups [expr {$code_count / $codes_per_group + 1}]
 
     set t [measure::column $data time trim.txt]
     set outp [measure::column $data v(outp) trim.txt]
@@ -153,9 +184,10 @@ proc trim::figures {data vdig sources} {
 
     # the record against the code file
     set planned [falls [dict get $sources vrst]]
-    if {[llength $planned] != $groups} {
-        measure::fail "trim_codes.inc releases reset [llength $planned] times, $code_count codes in\
-            groups of $codes_per_group after the leak group need $groups"
+    set lengths [group_lengths $sources]
+    set groups [llength $planned]
+    if {$groups < 2} {
+        measure::fail "the code file releases reset $groups times, a leak group and a code group are needed"
     }
     if {[llength $releases] != $groups} {
         measure::fail "expected $groups reset releases, found [llength $releases]"
@@ -168,15 +200,15 @@ proc trim::figures {data vdig sources} {
     foreach release $releases plan $planned {
         if {abs($release - $plan) > $period / 4} {
             measure::fail [format "reset release %d lies at %.6g s in trim.txt but at %.6g s in\
-                trim_codes.inc" $index $release $plan]
+                the code file" $index $release $plan]
         }
         incr index
     }
 
     # leak
-    lassign [group $t $w $edges [lindex $releases 0] $sources] held codes
+    lassign [group $t $w $edges [lindex $releases 0] $sources [lindex $lengths 0]] held codes
     if {[llength [lsort -unique $codes]] != 1} {
-        measure::fail "the leak group must hold one code, trim_codes.inc gives [join $codes {, }]"
+        measure::fail "the leak group must hold one code, the code file gives [join $codes {, }]"
     }
     set leak [measure::integrator_leak \
         [lmap a [lrange $held 0 end-1] b [lrange $held 1 end] {expr {$b - $a}}] [lrange $held 0 end-1]]
@@ -185,17 +217,19 @@ proc trim::figures {data vdig sources} {
     set changes {}
     set previous {}
     set codes {}
-    foreach release [lrange $releases 1 end] {
-        lassign [group $t $w $edges $release $sources] levels group_codes
+    foreach release [lrange $releases 1 end] length [lrange $lengths 1 end] {
+        lassign [group $t $w $edges $release $sources $length] levels group_codes
         foreach a [lrange $levels 0 end-1] b [lrange $levels 1 end] {
             lappend changes [expr {$b - $a}]
             lappend previous $a
         }
         lappend codes {*}$group_codes
     }
-    set offsets [measure::trim_offsets $changes $previous $codes $leak $code_count]
+    set offsets [measure::trim_offsets $changes $previous $codes $leak $code_count $every]
 
-    lassign [measure::trim_steps [lmap offset $offsets {expr {$offset * 1e3}}]] low low_code high high_code
+    lassign [measure::trim_steps [lmap offset $offsets {
+        expr {$offset eq "" ? "" : $offset * 1e3}
+    }]] low low_code high high_code
     measure::say step_min_mv $low
     measure::say step_max_mv $high
     measure::say leak_ppm [expr {$leak * 1e6}]
@@ -203,12 +237,25 @@ proc trim::figures {data vdig sources} {
     measure::say step_max_code $high_code %d
 }
 
-proc trim::main {} {
+# the code file in benches/ and whether it must hold every code
+proc trim::main {arguments} {
     global env
     variable codes_file
-    foreach name {SIGNOFF_DIR SIGNOFF_VDIG} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            measure::fail "$name is not set"
+    if {[llength $arguments] > 2} {
+        measure::fail "usage: trim_post.tcl ?CODE_FILE? ?every|some?"
+    }
+    lassign $arguments name coverage
+    if {$name ne ""} {
+        set codes_file [file join $::root benches $name]
+    }
+    switch -exact -- $coverage {
+        "" - every {set every 1}
+        some {set every 0}
+        default {measure::fail "the coverage must be every or some, got \"$coverage\""}
+    }
+    foreach variable {SIGNOFF_DIR SIGNOFF_VDIG} {
+        if {![info exists env($variable)] || $env($variable) eq ""} {
+            measure::fail "$variable is not set"
         }
     }
     set vdig [measure::number $env(SIGNOFF_VDIG) SIGNOFF_VDIG]
@@ -216,11 +263,11 @@ proc trim::main {} {
         measure::fail "SIGNOFF_VDIG is $vdig V, the logic supply lies from 1.08 to 1.32 V"
     }
     set sources [read_sources $codes_file]
-    figures [measure::read_wrdata [file join $env(SIGNOFF_DIR) trim.txt]] $vdig $sources
+    figures [measure::read_wrdata [file join $env(SIGNOFF_DIR) trim.txt]] $vdig $sources $every
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch trim::main message]} {
+    if {[catch {trim::main $argv} message]} {
         puts stderr "trim_post: $message"
         exit 1
     }

@@ -314,3 +314,89 @@ Findings of the loop model
      - None yet: the 128-clock means still agree (0.000 to 0.115 % FS over the corners). A
        residue-gain parameter from a block run of a dump would close the gap.
      - Rows model_agreement and residue_gain of the dc bench (through the shim).
+
+Findings of the review of the drawn opamp and the loop model
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The model added the opamp's noise only on the tracking pair's sample, where the loop
+       shapes it. The summing nodes also carry it when Cs and the trim leave them at the end
+       of phase I and when P and H leave them at the end of phase S; with those two terms the
+       nominal SNDR falls from about 76 dB to 71.2 to 71.6 dB at tt.
+     - falsifies sndr
+     - The model adds both frozen terms, each from a ``.noise`` run of that phase's network
+       with the opamp's own generators summed on the leaving plates (``frozen.sp``). The
+       nominal SNDR is now 72.4 to 74.1 dB over the corners. The opamp's density, 18.7 nV/rtHz
+       at tt against the 11 that the budget needs, is mended with the redesigned first stage.
+     - Row sndr of the model bench at every corner; the bench prints both frozen sigmas and
+       ``sndr_unfrozen_db``.
+   * - 30
+     - A model with k = 0.5 or with the residue feedback all but removed still agreed with the
+       transistors' 128-clock mean within 0.115 % FS, and the model's k (0.999) left out the
+       comparator's input capacitance on the converting pair.
+     - falsifies model_agreement
+     - The comparator side of the pair is read in ``caps.sp`` and shares the pair's charge at
+       the split in the model. The dc post fits k to the model's own record and replays the
+       transistors' codes into the model, comparing the integrator at every phase end. The
+       model's k (0.951 at tt) still sits below the transistors' (0.968), because the
+       comparator's charge at the split is not a small-signal figure (``doc/failures.rst``).
+     - Project rows ``model_residue_gain`` (pending) and ``model_replay`` of the dc bench
+       through the shim; tcltest cases of ``tests/tcl/dc_model.test`` in which the residue
+       feedback is halved or removed and both figures fail.
+   * - 31
+     - At ss_hot the first stage has 41 mV above vdsat on the input pair, 14 mV on the NMOS
+       cascodes and 13 mV on the NMOS loads, and mismatch takes it.
+     - blocks fullscale_gain and dc_gain
+     - Not mended here: the first stage is redesigned and redrawn with lower-vdsat loads and
+       cascodes and a replica-biased vbnc.
+     - Rows ``fullscale_gain`` and the drawn opamp's ``dc_gain`` (both pending), the crossed
+       corner ff_hot_lv.
+   * - 32
+     - Mismatch reverses the sign of the opamp's dc gain, and the decks read its magnitude, so
+       a broken stage ranked as the best opamp.
+     - falsifies the model's gain at samples
+     - The model's block run reads the gain and its phase at 10 Hz at seven output states and
+       fails at a phase beyond 90 degrees. It fails sample 4 at tt, ss_hot and ff_cold and
+       samples 2 and 4 at ss_cold. The loads whose gain is set by output conductance come with
+       the redesigned first stage.
+     - The model bench at every corner and sample (``offset_in_trim_range`` pending for the
+       failing samples).
+   * - 33
+     - The drawn opamp's partners do not see the same neighbours (outn to xp 5.43 fF against
+       outp to xn 0.38 fF, and others).
+     - docs wrong; small offset
+     - Not mended here: the redrawn opamp gets a track order that gives each partner the same
+       neighbours, and a listing of partner couplings.
+     - The redrawn opamp's configuration.
+   * - 34
+     - The model took one gain for every output state, while the swing bench reads 46.9 % of
+       the mid-scale gain at the full-scale state at ss_hot.
+     - costs margin on sndr
+     - The model's charge transfers take 1/A linear between seven output states of the
+       opamp's block run at each corner and sample.
+     - Row sndr at every corner; the bench prints ``gain_fullscale_pct``.
+   * - 35
+     - The model's offset is the opamp's closed-loop offset alone, without switch injection.
+     - costs margin on offset_in_trim_range
+     - Not mended here: the offset comes from a short closed-loop transient of the phase-I and
+       phase-S networks once the calibration logic is built.
+     - Rows ``offset_in_trim_range`` and ``offset_residual`` at every corner and sample.
+   * - 36
+     - CI took 6,977 of its 7,200 s, about 10 CPU-hours a run.
+     - blocks every later landing
+     - The trim bench runs on KLU, which saved 4 %; longer groups of codes between resets
+       were tried and failed (``doc/failures.rst``), so it keeps 199 clocks. The trim fault
+       runs on the short carry bench at typical alone, the sampler fault runs in every CI run
+       again, the model's caps deck converges by gmin stepping and its spectra come from an
+       FFT, the shim's runs and the unit tests start ahead of and beside signoff, and
+       ``tcl/cpu_watch.tcl`` records the CPU of every run.
+     - The wall time and per-run CPU of the clean-clone run in the README.

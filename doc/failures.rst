@@ -467,3 +467,70 @@ mismatch of 0.1 to 0.3 % leaves level errors in the feedback DAC that the loop d
 With the nominal Cs groups put back alone, the two worst samples at tt rose to 77.9 and 78.6 dB
 (scratch runs of the model, noise off). The fix is data-weighted averaging of Cs as 15 unit
 elements. It is not built, and ``sndr_worst_seed`` stays in ``signoff/pending``.
+
+Opamp noise frozen on the summing nodes left out of the model
+-------------------------------------------------------------
+
+The first model added the opamp's noise only where the tracking pair samples the integrator,
+where the loop shapes it, and read 75.9 to 76.8 dB of nominal SNDR over the corners. The
+summing nodes also carry the opamp's noise when Cs and the trim leave them at the end of phase
+I and when P and H leave them at the end of phase S, and that noise is not shaped. The model
+now adds both, each from a ``.noise`` run of that phase's network (``benches/model/frozen.sp``),
+and reads 72.4 to 74.1 dB nominal over the four corners (``signoff sim`` of the model bench in
+a scratch copy, noise an estimate). Read on the summing node itself rather than on the leaving
+plates behind their switches, the same deck gave 182 and 374 uV at tt and 69.3 dB at ss_hot,
+and its figure still rose with the top of the sweep at 10 GHz, so the plates are read. The
+opamp's input-referred density, 18.7 nV/rtHz at tt, is the cause; the plan's budget needs 11.
+
+Model's residue gain with the comparator evaluating
+---------------------------------------------------
+
+With the comparator side of the converting pair in the array parameters, the model's residue
+gain is 0.951 at tt, 0.957 at ss_hot and ss_cold and 0.944 at ff_cold, while the dc bench fits
+0.962 to 0.981 to the transistors. ``caps.sp`` reads the comparator side, its wiring and the
+third array's open compare switch as 86 fF a side evaluating and 31 fF in reset at tt, and the
+model takes the evaluating value, because ``done`` opens the compare switches at about the time
+the comparator clock falls. The reset value would give 0.982. The charge that the comparator
+keeps at the split is set by its state at that instant, which neither small-signal reading
+gives; a transient block run of the split would. The transistors' codes replayed into the
+model one clock at a time show a second cause: the phase S step of the transistors is 4.2 to
+5.6 mV higher than the model's when the converted code is odd and 1.4 to 1.9 mV lower when the
+held code is odd, a dump charge tied to the least significant bit that the model does not
+have (a fit of the replay's phase S differences on the dc records of the four corners, outside
+the project's code). The project row ``model_residue_gain`` misses at every corner until both
+are in the model (``signoff/pending``).
+
+Opamp gain reversed at mismatch samples
+---------------------------------------
+
+The model bench now reads the opamp's gain and its phase at 10 Hz at seven output states and
+fails a run whose phase lies beyond 90 degrees. At sample 4 of tt, ss_hot and ff_cold and at
+samples 2 and 4 of ss_cold the gain is reversed at -0.73 V or -0.5 V of differential output, at
+62.5 to 97.0 dB: the first-stage loads cancel their conductance only as far as they match, and
+near the full-scale state the stage's conductance turns negative. Those runs give no figure, so
+``offset_in_trim_range`` stands in ``signoff/pending`` until the first stage is redesigned with
+loads whose gain is set by output conductance.
+
+KLU in the trim bench
+---------------------
+
+``.option klu`` in the trim bench saved 4 % of its analysis time. In a 31-clock run at tt the
+device evaluations took 837 of 922 s and the matrix factor and solve 47 s with KLU against 64 s
+with Sparse 1.3, with the same steps to the last digit and the same 70,700 iterations. The
+bench's cost is the number of clocks times about 630 time points a clock at reltol 1e-4.
+
+Trim bench with eight codes between resets
+------------------------------------------
+
+Groups of eight codes in place of four would take the trim bench from 199 clocks to 171. The
+integrator runs down by 42 to 62 mV a clock under the sampler's code 8, so a group of eight
+ends near -0.56 V, where the opamp's gain sags at ss_hot and the linear leak fit no longer
+holds at the group's last codes. To centre the levels, each group's settling clock was given
+sampler code 5, which lifts the integrator by 220 mV before the codes run down through zero.
+The first code clock after the lift then read 12 mV more than the next ones at ss_cold (54 mV
+against 42 mV in the leak group), because the two tracking arrays reconnect to the outputs
+with the previous clock's state and a share of that clock's step stays behind. The leak fit
+read -24,148 ppm and the steps -6.1 to 10.7 mV at ss_cold, and 0.245 to 0.386 mV at ss_hot
+with the extremes at the group edges (``signoff sim`` of the trim bench at each corner in
+scratch copies). The bench keeps four codes a group. A second settling clock after the lift
+would bring back the clean first clock but leave 188 clocks, 6 % under 199.

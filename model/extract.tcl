@@ -6,6 +6,8 @@ namespace eval extract {
     variable vrefp 0.93
     variable vrefn 0.27
     variable boltzmann 1.380649e-23
+    # output states of the opamp's gain table, which the model takes as they are
+    variable states 7
 }
 
 # one block deck: its title, the corner's header and the cells, then its body
@@ -157,16 +159,123 @@ proc extract::sum {params prefix} {
     return $total
 }
 
-# opamp: dc gain, closed-loop offset Vos (Vo = A (v(inp) - v(inn) + Vos)), noise density
+# gain against the output state: one {level magnitude phase} triple a state, the phase in
+# degrees at 10 Hz; a phase beyond 90 degrees either way is a reversed gain and fails
+proc extract::gain_states {triples} {
+    set states {}
+    foreach triple $triples {
+        lassign $triple level magnitude phase
+        set level [measure::number $level "opamp state"]
+        set magnitude [measure::positive $magnitude "opamp gain at $level V"]
+        set phase [measure::number $phase "opamp phase at $level V"]
+        if {abs($phase) > 90} {
+            measure::fail "the opamp's gain is reversed at [format %g $level] V differential output:\
+                [format %.1f [expr {20 * log10($magnitude)}]] dB at [format %.2f $phase] degrees at 10 Hz"
+        }
+        lappend states [list $level $magnitude $phase]
+    }
+    set states [lsort -real -index 0 $states]
+    set previous ""
+    foreach state $states {
+        if {$previous ne "" && [lindex $state 0] <= $previous} {
+            measure::fail "opamp: state $previous V is given twice"
+        }
+        set previous [lindex $state 0]
+    }
+    set middle [lsearch -real -index 0 -exact $states 0.0]
+    if {$middle < 0} {
+        measure::fail "opamp: no gain at mid-scale (0 V)"
+    }
+    if {[llength $states] < 3 || [lindex $states 0 0] >= 0 || [lindex $states end 0] <= 0} {
+        measure::fail "opamp: the states do not reach both sides of mid-scale"
+    }
+    return $states
+}
+
+# opamp: closed-loop offset Vos (Vo = A (v(inp) - v(inn) + Vos)) at mid-scale, gain against the
+# output state, unity-gain frequency, noise density
 proc extract::opamp {log} {
     lassign [lindex [lines $log offset 2 opamp] 0] input output
-    lassign [lindex [lines $log gain 2 opamp] 0] gain_db unity
+    lassign [lindex [lines $log unity 1 opamp] 0] unity
     lassign [lindex [lines $log noise 1 opamp] 0] density
-    set gain [expr {pow(10.0, [measure::number $gain_db "opamp gain"] / 20.0)}]
+    set states [gain_states [lines $log state 3 opamp]]
+    lassign [lindex $states [lsearch -real -index 0 -exact $states 0.0]] -> gain phase
     set offset [expr {[measure::number $output "opamp output"] / $gain - [measure::number $input "opamp input"]}]
-    return [dict create gain $gain gain_db $gain_db vos $offset \
+    set lowest [tcl::mathfunc::min {*}[lmap state [list [lindex $states 0] [lindex $states end]] {lindex $state 1}]]
+    return [dict create gain $gain gain_db [expr {20 * log10($gain)}] phase $phase vos $offset states $states \
+        fullscale_pct [expr {100 * $lowest / $gain}] \
         unity_hz [measure::positive $unity "opamp unity-gain frequency"] \
         density [measure::positive $density "opamp noise density"]]
+}
+
+# the integrated output noise of each generator in one section of the network deck, and the
+# opamp's own share of it: the generators of devices under xop, flicker left out
+proc extract::network_noise {log phase} {
+    set lines [split $log \n]
+    set first [lsearch -exact $lines "network $phase"]
+    set last [lsearch -exact $lines "end $phase"]
+    if {$first < 0 || $last < $first} {
+        measure::fail "frozen: no noise section for phase $phase"
+    }
+    set totals {}
+    foreach line [lrange $lines $first+1 $last-1] {
+        if {![regexp {^onoise_total_(\S+) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        dict set totals $name [measure::number $value "frozen $phase $name"]
+    }
+    # A generator is named after its device with one more _word. The devices' own totals are
+    # left out: for the kit's OSDI models ngspice adds them up wrongly.
+    set sum 0.0
+    set count 0
+    dict for {name value} $totals {
+        if {![regexp {^[a-z]+\.xop\.(.+)_([a-z0-9]+)$} $name -> device generator]} {
+            continue
+        }
+        if {![dict exists $totals [string range $name 0 end-[expr {[string length $generator] + 1}]]]} {
+            continue
+        }
+        if {$generator in {flicker 1overf}} {
+            continue
+        }
+        set sum [expr {$sum + $value * $value}]
+        incr count
+    }
+    if {$count == 0} {
+        measure::fail "frozen: no generator of the opamp in the phase $phase section"
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# feedback factor of one phase's network: the summing nodes' transfer over the outputs'
+proc extract::network_beta {log phase} {
+    foreach fields [lines $log transfer 3 frozen] {
+        lassign $fields name sum out
+        if {$name eq $phase} {
+            return [expr {[measure::positive $sum "frozen $phase sum"] / [measure::positive $out "frozen $phase out"]}]
+        }
+    }
+    measure::fail "frozen: no transfer line for phase $phase"
+}
+
+# comparator side of the converting pair's top plates, per side: idle (reset) and evaluating
+proc extract::comparator_side {log} {
+    set result {}
+    foreach fields [lines $log cin 3 caps] {
+        lassign $fields state p n
+        if {$state ni {0 1}} {
+            measure::fail "caps: comparator state $state is neither 0 nor 1"
+        }
+        set name [expr {$state ? "eval" : "idle"}]
+        dict set result ${name}_p [measure::positive $p "caps cin $name p"]
+        dict set result ${name}_n [measure::positive $n "caps cin $name n"]
+    }
+    foreach name {idle_p idle_n eval_p eval_n} {
+        if {![dict exists $result $name]} {
+            measure::fail "caps: no comparator-side reading $name"
+        }
+    }
+    return $result
 }
 
 # comparator offset from its staircase: the middle of the step where outp turns high, taken
@@ -208,16 +317,25 @@ proc extract::sampled_noise {density unity beta} {
     return [expr {$density * sqrt(acos(-1) * $unity / (2 * $beta))}]
 }
 
+# the residue gain that the arrays and the comparator side give: the pair's charge at the
+# split is shared with the comparator side, and the rest reaches the summing nodes
+proc extract::residue_gain {cs array top comparator} {
+    return [expr {$array / $cs * 2 * ($array + $top) / (2 * ($array + $top) + $comparator)}]
+}
+
 proc extract::parameters {dir header netlist temp seed} {
     variable vrefp
     variable vrefn
     variable boltzmann
+    variable states
     file mkdir $dir
-    set caps [capacitors [run_deck caps $dir $header $netlist]]
+    set caps_log [run_deck caps $dir $header $netlist]
+    set caps [capacitors $caps_log]
+    set side [comparator_side $caps_log]
     set amplifier [opamp [run_deck opamp $dir $header $netlist]]
     set comparator_offset [comparator [run_deck comparator $dir $header $netlist]]
+    set network [run_deck frozen $dir $header $netlist]
 
-    set gain [dict get $amplifier gain]
     set cs [expr {([sum $caps cs_p] + [sum $caps cs_n]) / 2}]
     set cf [expr {([dict get $caps cf_p] + [dict get $caps cf_n]) / 2}]
     set trim 0.0
@@ -225,22 +343,52 @@ proc extract::parameters {dir header netlist temp seed} {
         set trim [expr {$trim + ([dict get $caps trim_p$bit] + [dict get $caps trim_n$bit]) / 2}]
     }
     set arrays 0.0
+    set tops 0.0
     foreach array {a b c} {
         set arrays [expr {$arrays + ([sum $caps arr_${array}_p] + [sum $caps arr_${array}_n]) / 2}]
+        set tops [expr {$tops + ([dict get $caps arr_${array}_top_p] + [dict get $caps arr_${array}_top_n]) / 2}]
     }
     set array [expr {$arrays / 3}]
+    set top [expr {$tops / 3}]
 
     set offset [input_offset [dict get $amplifier vos] $cs $array]
     set beta [expr {$cf / ($cf + $cs + $trim)}]
-    set noise [sampled_noise [dict get $amplifier density] [dict get $amplifier unity_hz] $beta]
+    set density [dict get $amplifier density]
+    set noise [sampled_noise $density [dict get $amplifier unity_hz] $beta]
 
-    set params [dict create vrefp $vrefp vrefn $vrefn temp_c $temp gain $gain \
+    # Frozen opamp noise is an estimate from .noise, as the sampled noise above: the opamp's
+    # generators alone, as the differential voltage on the plates that leave the summing nodes.
+    set frozen_i [network_noise $network i]
+    set frozen_s [network_noise $network s]
+
+    set params [dict create vrefp $vrefp vrefn $vrefn temp_c $temp \
         offset_v $offset comparator_offset_v $comparator_offset opamp_noise_v $noise \
-        noise_on 1 seed $seed c_sum 0]
+        frozen_i_v $frozen_i frozen_s_v $frozen_s noise_on 1 seed $seed c_sum 0 \
+        cmp_cap_p [dict get $side eval_p] cmp_cap_n [dict get $side eval_n]]
+    if {[llength [dict get $amplifier states]] != $states} {
+        measure::fail "opamp: [llength [dict get $amplifier states]] output states, the model takes $states"
+    }
+    set k 0
+    foreach state [dict get $amplifier states] {
+        incr k
+        dict set params state_$k [lindex $state 0]
+        dict set params gain_$k [lindex $state 1]
+    }
     set params [dict merge $params $caps]
-    set info [dict create gain_db [dict get $amplifier gain_db] opamp_offset_mv [expr {[dict get $amplifier vos] * 1e3}] \
+
+    set comparator_eval [expr {([dict get $side eval_p] + [dict get $side eval_n]) / 2}]
+    set info [dict create gain_db [dict get $amplifier gain_db] gain_phase_deg [dict get $amplifier phase] \
+        gain_fullscale_pct [dict get $amplifier fullscale_pct] \
+        opamp_offset_mv [expr {[dict get $amplifier vos] * 1e3}] \
         comparator_offset_mv [expr {$comparator_offset * 1e3}] \
-        opamp_noise_uv [expr {$noise * 1e6}] noise_density_nv [expr {[dict get $amplifier density] * 1e9}] \
+        opamp_noise_uv [expr {$noise * 1e6}] noise_density_nv [expr {$density * 1e9}] \
+        frozen_i_uv [expr {$frozen_i * ($cs + $trim) / $cs * 1e6}] \
+        frozen_s_uv [expr {$frozen_s * 2 * ($array + $top) / $cs * 1e6}] \
+        beta_i [network_beta $network i] beta_s [network_beta $network s] \
+        nbw_i_mhz [expr {pow($frozen_i / $density, 2) / 1e6}] nbw_s_mhz [expr {pow($frozen_s / $density, 2) / 1e6}] \
+        cin_idle_ff [expr {([dict get $side idle_p] + [dict get $side idle_n]) / 2 * 1e15}] \
+        cin_eval_ff [expr {$comparator_eval * 1e15}] \
+        model_k [residue_gain $cs $array $top $comparator_eval] \
         cs_ff [expr {$cs * 1e15}] cf_ff [expr {$cf * 1e15}] array_ff [expr {$array * 1e15}] beta $beta]
     return [list $params $info]
 }

@@ -52,3 +52,66 @@ proc loop::mean_level {codes skip} {
     }
     return [measure::mean [measure::code_level [lrange $codes $skip end]]]
 }
+
+# a file of codes, one a line, for the testbench's +replay=
+proc loop::write_codes {path codes} {
+    if {[catch {llength $codes} count] || $count == 0} {
+        measure::fail "codes to replay must be a non-empty list"
+    }
+    foreach code $codes {
+        if {![string is entier -strict $code] || $code < 0 || $code > 15} {
+            measure::fail "\"$code\" is not a code from 0 to 15"
+        }
+    }
+    set f [open $path w]
+    puts $f [join [lmap code $codes {expr {$code}}] \n]
+    close $f
+}
+
+# the testbench's +record= file: code, integrator at the end of phase S and at the end of
+# phase I of each clock, as lists under codes, phase_s and phase_i
+proc loop::read_record {path count} {
+    if {[catch {open $path r} f]} {
+        measure::fail "the model wrote no record $path"
+    }
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[llength $lines] != $count} {
+        measure::fail "$path holds [llength $lines] clocks, $count were run"
+    }
+    set record [dict create codes {} phase_s {} phase_i {}]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[catch {llength $line} fields] || $fields != 3} {
+            measure::fail "$path:$number: expected a code and two levels"
+        }
+        lassign $line code phase_s phase_i
+        if {![string is entier -strict $code] || $code < 0 || $code > 15
+                || ![measure::finite $phase_s] || ![measure::finite $phase_i]} {
+            measure::fail "$path:$number: cannot read \"$line\""
+        }
+        dict lappend record codes [expr {$code}]
+        dict lappend record phase_s [expr {double($phase_s)}]
+        dict lappend record phase_i [expr {double($phase_i)}]
+    }
+    return $record
+}
+
+# a file of start states for the testbench's +restarts=, one {w0 rprev} pair a line
+proc loop::write_states {path states} {
+    if {[catch {llength $states} count] || $count == 0} {
+        measure::fail "states to restart from must be a non-empty list"
+    }
+    set lines {}
+    foreach state $states {
+        if {[catch {llength $state} fields] || $fields != 2
+                || ![measure::finite [lindex $state 0]] || ![measure::finite [lindex $state 1]]} {
+            measure::fail "\"$state\" is not an integrator output and a held residue"
+        }
+        lappend lines [format "%.17g %.17g" {*}$state]
+    }
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}

@@ -24,6 +24,11 @@ module luazero_model_tb;
     );
 
     string params_file, out_file, mode;
+    string record_file;
+    int record_fd;
+    logic [3:0] replayed [$];
+    real restart_w0 [$];
+    real restart_rprev [$];
     int settle, clocks, periods, total, fd;
     real amplitude, dc;
 
@@ -66,6 +71,50 @@ module luazero_model_tb;
         return $rtoi(value);
     endfunction
 
+    // codes to replay, one a line, each a whole number from 0 to 15
+    task automatic read_codes(input string file);
+        int replay_fd, line_number, value;
+        string line, text, extra;
+        replay_fd = $fopen(file, "r");
+        if (replay_fd == 0)
+            fail($sformatf("cannot open replay file %s", file));
+        line_number = 0;
+        while ($fgets(line, replay_fd)) begin
+            line_number++;
+            text = "";
+            extra = "";
+            if ($sscanf(line, "%s %s", text, extra) != 1)
+                fail($sformatf("%s:%0d: expected one code", file, line_number));
+            value = text.atoi();
+            if (!loop.is_number(text) || $sformatf("%0d", value) != text || value < 0 || value > 15)
+                fail($sformatf("%s:%0d: %s is not a code from 0 to 15", file, line_number, text));
+            replayed.push_back(value);
+        end
+        $fclose(replay_fd);
+    endtask
+
+    // start states, one a line: the integrator output and the held residue
+    task automatic read_restarts(input string file);
+        int restart_fd, line_number;
+        string line, w0_text, rprev_text, extra;
+        restart_fd = $fopen(file, "r");
+        if (restart_fd == 0)
+            fail($sformatf("cannot open restart file %s", file));
+        line_number = 0;
+        while ($fgets(line, restart_fd)) begin
+            line_number++;
+            w0_text = "";
+            rprev_text = "";
+            extra = "";
+            if ($sscanf(line, "%s %s %s", w0_text, rprev_text, extra) != 2
+                    || !loop.is_number(w0_text) || !loop.is_number(rprev_text))
+                fail($sformatf("%s:%0d: expected two numbers", file, line_number));
+            restart_w0.push_back(w0_text.atoreal());
+            restart_rprev.push_back(rprev_text.atoreal());
+        end
+        $fclose(restart_fd);
+    endtask
+
     function automatic real input_at(int n);
         if (mode == "sine")
             return amplitude * $sin(2.0 * PI * periods * n / clocks);
@@ -105,6 +154,25 @@ module luazero_model_tb;
         total = settle + clocks;
 
         loop.load_params(params_file);
+
+        // +replay= gives the code of every clock, settling clocks included
+        if (given("replay")) begin
+            read_codes(text_arg("replay"));
+            if (replayed.size() != total)
+                fail($sformatf("the replay file holds %0d codes, the run takes %0d clocks", replayed.size(), total));
+        end
+        // +restarts= starts every clock afresh, settling clocks included
+        if (given("restarts")) begin
+            read_restarts(text_arg("restarts"));
+            if (restart_w0.size() != total)
+                fail($sformatf("the restart file holds %0d states, the run takes %0d clocks", restart_w0.size(), total));
+        end
+        if (given("record")) begin
+            record_file = text_arg("record");
+            record_fd = $fopen(record_file, "w");
+            if (record_fd == 0)
+                fail($sformatf("cannot write %s", record_file));
+        end
         fd = $fopen(out_file, "w");
         if (fd == 0)
             fail($sformatf("cannot write %s", out_file));
@@ -117,13 +185,23 @@ module luazero_model_tb;
         // clock n converts at its rising edge, and its code is read at the falling edge
         for (int n = 0; n < total; n++) begin
             x = input_at(n);
+            if (replayed.size() > 0) begin
+                loop.replay_on = 1;
+                loop.replay_code = replayed[n];
+            end
+            if (restart_w0.size() > 0)
+                loop.set_start(restart_w0[n], restart_rprev[n]);
             #HALF_PERIOD clk = 1;
             #HALF_PERIOD clk = 0;
             if (n >= settle)
                 $fdisplay(fd, "%0d", code);
+            if (n >= settle && record_fd != 0)
+                $fdisplay(record_fd, "%0d %.15e %.15e", code, loop.phase_s_w, loop.phase_i_w);
         end
 
         $fclose(fd);
+        if (record_fd != 0)
+            $fclose(record_fd);
         $display("model: wrote %0d codes", clocks);
         $finish;
     end

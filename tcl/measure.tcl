@@ -568,8 +568,9 @@ proc measure::integrator_leak {changes previous} {
 }
 
 # change over the clock of each trim code with the leak taken out, as a list indexed by code;
-# every code from 0 to code_count - 1 must have exactly one clock
-proc measure::trim_offsets {changes previous codes leak {code_count 128}} {
+# no code may have two clocks, and with every set each code from 0 to code_count - 1 must have
+# one, while a bench of some codes alone leaves the others empty
+proc measure::trim_offsets {changes previous codes leak {code_count 128} {every 1}} {
     vector $changes changes
     vector $previous previous
     set leak [number $leak leak]
@@ -591,23 +592,35 @@ proc measure::trim_offsets {changes previous codes leak {code_count 128}} {
         lset offsets $code [expr {$change - $leak * $level}]
     }
     set missing [lsearch -exact -all $offsets {}]
-    if {[llength $missing] > 0} {
+    if {$every && [llength $missing] > 0} {
         fail "code [lindex $missing 0] has no clock ([llength $missing] codes missing)"
     }
     return $offsets
 }
 
 # smallest step between adjacent codes, the lower code c of its pair (c, c + 1), then the
-# largest step and its code; a tie goes to the lower code, and a negative smallest step
-# means the DAC is not monotonic
+# largest step and its code; a tie goes to the lower code, a pair with an empty offset is
+# passed over, and a negative smallest step means the DAC is not monotonic
 proc measure::trim_steps {offsets} {
-    vector $offsets offsets 2
+    if {[catch {llength $offsets} length] || $length < 2} {
+        fail "offsets has [expr {[string is list $offsets] ? [llength $offsets] : 0}] values, at least 2 are needed"
+    }
+    set index 0
+    foreach offset $offsets {
+        if {$offset ne "" && ![finite $offset]} {
+            fail "offsets\[$index\] is not a finite number: \"$offset\""
+        }
+        incr index
+    }
     set low Inf
     set high -Inf
-    set code 0
-    set previous [lindex $offsets 0]
-    foreach offset [lrange $offsets 1 end] {
-        set step [expr {$offset - $previous}]
+    for {set code 0} {$code < $length - 1} {incr code} {
+        set lower [lindex $offsets $code]
+        set upper [lindex $offsets $code+1]
+        if {$lower eq "" || $upper eq ""} {
+            continue
+        }
+        set step [expr {$upper - $lower}]
         if {$step < $low} {
             set low $step
             set low_code $code
@@ -616,8 +629,9 @@ proc measure::trim_steps {offsets} {
             set high $step
             set high_code $code
         }
-        set previous $offset
-        incr code
+    }
+    if {$low == Inf} {
+        fail "no two adjacent codes have an offset"
     }
     return [list $low $low_code $high $high_code]
 }

@@ -21,32 +21,92 @@ proc spectrum::bin_powers {samples bins} {
         }
     }
 
-    # twiddle table
-    set step [expr {2 * acos(-1) / $count}]
-    set cosines {}
-    set sines {}
-    for {set n 0} {$n < $count} {incr n} {
-        lappend cosines [expr {cos($step * $n)}]
-        lappend sines [expr {sin($step * $n)}]
+    lassign [fft $samples [lrepeat $count 0.0]] real imaginary
+    set scale [expr {2.0 / $count / $count}]
+    return [lmap k $bins {
+        expr {$scale * ([lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2)}
+    }]
+}
+
+# smallest prime factor of n
+proc spectrum::factor {n} {
+    for {set p 2} {$p * $p <= $n} {incr p} {
+        if {$n % $p == 0} {
+            return $p
+        }
+    }
+    return $n
+}
+
+# DFT of a complex record, as lists of real and imaginary parts, by decimation in time over
+# the prime factors of its length (32000 is 2^8 5^3); a prime length is summed directly
+# Each twiddle comes from cos and sin of its own angle, never from a recursion, so that the
+# rounding stays near one part in 1e15 of the largest bin: 0.5 V of dc under a clean tone
+# leaves the band's bins empty, where a Goertzel recursion read about 170 dB.
+proc spectrum::fft {real imaginary} {
+    set n [llength $real]
+    if {$n == 1} {
+        return [list $real $imaginary]
+    }
+    set p [factor $n]
+    set step [expr {-2 * acos(-1) / $n}]
+
+    if {$p == $n} {
+        set out_real {}
+        set out_imaginary {}
+        for {set k 0} {$k < $n} {incr k} {
+            set sum_real 0.0
+            set sum_imaginary 0.0
+            set index 0
+            foreach x $real y $imaginary {
+                set angle [expr {$step * $index}]
+                set c [expr {cos($angle)}]
+                set s [expr {sin($angle)}]
+                set sum_real [expr {$sum_real + $x * $c - $y * $s}]
+                set sum_imaginary [expr {$sum_imaginary + $x * $s + $y * $c}]
+                set index [expr {($index + $k) % $n}]
+            }
+            lappend out_real $sum_real
+            lappend out_imaginary $sum_imaginary
+        }
+        return [list $out_real $out_imaginary]
     }
 
-    # Use a direct sum over the table, not Goertzel. With 0.5 V of dc under a clean tone the
-    # Goertzel recursion rounds to about 170 dB in bins 1 to 500 of 32000 instead of reading
-    # no noise, while the table index k n mod N stays exact.
-    set scale [expr {2.0 / $count / $count}]
-    set powers {}
-    foreach k $bins {
-        set real 0.0
-        set imaginary 0.0
-        set index 0
-        foreach x $samples {
-            set real [expr {$real + $x * [lindex $cosines $index]}]
-            set imaginary [expr {$imaginary + $x * [lindex $sines $index]}]
-            set index [expr {($index + $k) % $count}]
+    # p interleaved sub-records of n/p points, each transformed
+    set m [expr {$n / $p}]
+    set parts {}
+    for {set r 0} {$r < $p} {incr r} {
+        set part_real {}
+        set part_imaginary {}
+        for {set i $r} {$i < $n} {incr i $p} {
+            lappend part_real [lindex $real $i]
+            lappend part_imaginary [lindex $imaginary $i]
         }
-        lappend powers [expr {$scale * ($real * $real + $imaginary * $imaginary)}]
+        lappend parts [fft $part_real $part_imaginary]
     }
-    return $powers
+
+    # X(k) = sum over r of W^(r k) Y_r(k mod m), with W = exp(-2 pi i / n)
+    set cosines {}
+    set sines {}
+    for {set j 0} {$j < $n} {incr j} {
+        lappend cosines [expr {cos($step * $j)}]
+        lappend sines [expr {sin($step * $j)}]
+    }
+    set out_real [lrepeat $n 0.0]
+    set out_imaginary [lrepeat $n 0.0]
+    for {set r 0} {$r < $p} {incr r} {
+        lassign [lindex $parts $r] part_real part_imaginary
+        for {set k 0} {$k < $n} {incr k} {
+            set j [expr {($r * $k) % $n}]
+            set c [lindex $cosines $j]
+            set s [lindex $sines $j]
+            set x [lindex $part_real [expr {$k % $m}]]
+            set y [lindex $part_imaginary [expr {$k % $m}]]
+            lset out_real $k [expr {[lindex $out_real $k] + $x * $c - $y * $s}]
+            lset out_imaginary $k [expr {[lindex $out_imaginary $k] + $x * $s + $y * $c}]
+        }
+    }
+    return [list $out_real $out_imaginary]
 }
 
 # a record, a band of lowest_band or more bins below half its length, and a tone bin from

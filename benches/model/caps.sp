@@ -4,6 +4,10 @@ capacitor weights of the sampler, the three SAR arrays and the trim DAC into the
 * plate on ac ground gives, in the current of a held summing node, the capacitance switched
 * onto that reference. The bias block sets vcmi, so the switches sit at their own levels.
 .param freq=100k
+* Every node gets 1 Tohm to ground so that the floating plates have a dc path and each
+* operating point converges by gmin stepping. Without it every operating point fell back to a
+* transient one, which took nine tenths of the deck's time.
+.option rshunt=1e12
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -78,6 +82,18 @@ xarrc ccp ccn outp outn csp csn y3 y2 y1 y0 zero zero zero zero zero vdig zero v
 + vrefp vrefn vcmi vdd vdig 0 luazero_sar_array
 vcmpa cmpa 0 0
 vdmpa dmpa 0 {vdig}
+
+* comparator side of the converting pair's top plates: the comparator as the top level
+* connects it, its wire load and the compare switch of the array that is not converting
+ecin cind 0 vcmi 0 1
+vcinp cind cinp dc 0 ac 0
+vcinn cind cinn dc 0 ac 0
+xcmp cinp cinn clkc cop con valid vbcomp vcmi zero vdd 0 luazero_comparator
+vclkc clkc 0 0
+cw_cinp cinp 0 10f
+cw_cinn cinn 0 10f
+xmoffp cinp zero sume 0 sg13_lv_nmos w=2u l=0.13u
+xmoffn cinn zero sume 0 sg13_lv_nmos w=2u l=0.13u
 
 .control
 let omega = 2*pi*$&freq
@@ -161,6 +177,25 @@ let tbn = abs(imag(i(vbcn)))/omega
 let tcp = abs(imag(i(vccp)))/omega
 let tcn = abs(imag(i(vccn)))/omega
 echo "top a $&tap $&tan b $&tbp $&tbn c $&tcp $&tcn"
+
+* comparator side, driven differentially, reset and then evaluating
+alter vacp acmag = 0
+alter vacn acmag = 0
+alter vbcp acmag = 0
+alter vbcn acmag = 0
+alter vccp acmag = 0
+alter vccn acmag = 0
+alter vcinp acmag = 1
+alter vcinn acmag = 1
+alter vcinn acphase = 180
+foreach state 0 1
+  let clock = level*$state
+  alter vclkc dc = $&clock
+  ac lin 1 $&freq $&freq
+  let cinp = abs(imag(i(vcinp)))/omega
+  let cinn = abs(imag(i(vcinn)))/omega
+  echo "cin $state $&cinp $&cinn"
+end
 .endc
 .csparam freq={freq}
 .csparam vdig={vdig}

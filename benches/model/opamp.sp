@@ -1,8 +1,9 @@
-opamp gain, offset and input noise, phase I held
+opamp gain against the output state, offset and input noise, phase I held
 * The inputs are fed back around vcmi from the opposite outputs for the operating point only,
 * through inductors that are open at every swept frequency, so the operating point holds the
-* offset at the inputs and the ac run sees the open loop. 2.2 pf on each output stands in for
-* the integrator's phase-I load.
+* offset at the inputs and the ac run sees the open loop. The feedback holds the differential
+* output at v(state) plus the offset. 2.2 pf on each output stands in for the integrator's
+* phase-I load.
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -32,8 +33,9 @@ ccn acn inn 1
 * operating-point feedback, and the cmfb node held near its switched level
 lfp inp fbp 1e9
 lfn inn fbn 1e9
-bfp fbp 0 v='v(vcmi) - (v(outp) - v(outn))/2'
-bfn fbn 0 v='v(vcmi) + (v(outp) - v(outn))/2'
+bfp fbp 0 v='v(vcmi) - (v(outp) - v(outn) - v(state))/2'
+bfn fbn 0 v='v(vcmi) + (v(outp) - v(outn) - v(state))/2'
+vstate state 0 0
 lcm cmc cmdc 1e9
 * clamped to the rails, as in the opamp's own bench: unclamped, a small change of the bias
 * currents lets the operating point settle with cmc above vdd and the outputs at a rail
@@ -45,12 +47,23 @@ let offset = v(inp) - v(inn)
 let outdiff = v(outp) - v(outn)
 echo "offset $&offset $&outdiff"
 
-ac dec 20 10 2g
-let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
-let gain_db = db(gain)
-meas ac gain_low find gain_db at=10
+* unity-gain frequency, swept only around it
+ac dec 20 10meg 1g
+let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 meas ac ugf_hz when gain_db=0 fall=1
-echo "gain $&gain_low $&ugf_hz"
+echo "unity $&ugf_hz"
+
+* gain and phase at 10 Hz over the integrator's range; a phase near 180 degrees is a
+* reversed gain
+foreach level -0.73 -0.5 -0.25 0 0.25 0.5 0.73
+  alter vstate dc = $level
+  ac lin 1 10 10
+  let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+  let magnitude = mag(gain)
+  let phase = 180/pi*ph(gain)
+  echo "state $level $&magnitude $&phase"
+end
+alter vstate dc = 0
 
 * input-referred noise density in the thermal region, referred to the one-sided drive
 noise v(outp,outn) vacp lin 1 1meg 1meg

@@ -114,12 +114,127 @@ test extract-9 {sampled opamp noise: density times sqrt(pi f / 2 beta)} -body {
         [near [extract::sampled_noise 20e-9 100e6 0.25] [expr {20e-9 * sqrt(2 * acos(-1) * 1e8)}] 1e-12]
 } -result {1 1}
 
-test extract-10 {opamp: gain from dB, Vos from the output over the gain less the input} -body {
-    set amplifier [extract::opamp "offset -1e-3 1.001\ngain 60 1.2e8\nnoise 2e-8"]
-    list [near [dict get $amplifier gain] 1000 1e-12] [near [dict get $amplifier vos] 2.001e-3 1e-9] \
-        [catch {extract::opamp "offset -1e-3 1.001\ngain 60 -5\nnoise 2e-8"}] \
-        [catch {extract::opamp "offset -1e-3 1.001\ngain 60 1.2e8"}]
-} -result {1 1 1 1}
+# an opamp log with the gain at seven output states, falling to half at full scale
+proc opamp_log {args} {
+    set options [dict merge {-phase {} -drop {} -garble 0} $args]
+    set lines [list "offset -1e-3 1.001" "unity 1.2e8"]
+    foreach level {-0.73 -0.5 -0.25 0 0.25 0.5 0.73} {
+        if {$level in [dict get $options -drop]} {
+            continue
+        }
+        set gain [expr {1000 * (1 - 0.5 * pow($level / 0.73, 2))}]
+        set phase [expr {[dict exists [dict get $options -phase] $level] ? [dict get [dict get $options -phase] $level] : -0.02}]
+        lappend lines "state $level $gain $phase"
+    }
+    if {[dict get $options -garble]} {
+        lappend lines "state 0.9 abc -0.02"
+    }
+    lappend lines "noise 2e-8"
+    return [join $lines \n]
+}
+
+test extract-10 {opamp: gain at mid-scale, Vos from the output over that gain less the input} -body {
+    set amplifier [extract::opamp [opamp_log]]
+    list [near [dict get $amplifier gain] 1000 1e-12] [near [dict get $amplifier gain_db] 60 1e-12] \
+        [near [dict get $amplifier vos] 2.001e-3 1e-9] [near [dict get $amplifier fullscale_pct] 50 1e-9] \
+        [near [dict get $amplifier unity_hz] 1.2e8 1e-12] \
+        [catch {extract::opamp [string map {"unity 1.2e8" "unity -5"} [opamp_log]]}] \
+        [catch {extract::opamp [string map {"noise 2e-8" ""} [opamp_log]]}]
+} -result {1 1 1 1 1 1 1}
+
+test extract-13 {the gain table is sorted by state, in either order of the lines} -body {
+    set up [extract::gain_states {{-0.5 500 0} {0 1000 0} {0.5 800 0}}]
+    set down [extract::gain_states {{0.5 800 0} {0 1000 0} {-0.5 500 0}}]
+    list [expr {$up eq $down}] [lmap state $up {expr {round([lindex $state 1])}}]
+} -result {1 {500 1000 800}}
+
+test extract-14 {the lower end of the two full-scale states sets the full-scale share, either side} -body {
+    set low [extract::opamp [string map {"state -0.73 500.0" "state -0.73 300"} [opamp_log]]]
+    set high [extract::opamp [string map {"state 0.73 500.0" "state 0.73 300"} [opamp_log]]]
+    list [near [dict get $low fullscale_pct] 30 1e-9] [near [dict get $high fullscale_pct] 30 1e-9]
+} -result {1 1}
+
+test extract-15 {a reversed gain at mid-scale or at one state fails, and names it} -body {
+    list [catch {extract::opamp [opamp_log -phase {0 -179.96}]} one] \
+        [string match "*reversed at 0 V*-179.96 degrees*" $one] \
+        [catch {extract::opamp [opamp_log -phase {0.73 179.65}]} two] \
+        [string match "*reversed at 0.73 V*" $two] \
+        [catch {extract::opamp [opamp_log -phase {0 -89.0}]}]
+} -result {1 1 1 1 0}
+
+test extract-16 {a missing mid-scale, a table on one side, a repeated state or a garbled gain fails} -body {
+    list [catch {extract::opamp [opamp_log -drop 0]} one] [string match "*mid-scale*" $one] \
+        [catch {extract::gain_states {{0 1000 0} {0.25 900 0} {0.5 800 0}}}] \
+        [catch {extract::gain_states {{-0.5 500 0} {0 1000 0} {0 900 0} {0.5 800 0}}}] \
+        [catch {extract::opamp [opamp_log -garble 1]} two] [string match "*abc*" $two] \
+        [catch {extract::gain_states {{-0.5 500 0} {0 0 0} {0.5 800 0}}}]
+} -result {1 1 1 1 1 1 1}
+
+# network deck
+
+# two generators of each of two opamp devices and one of a switch; each device's own total is
+# garbage, as ngspice writes it for the kit's OSDI models
+proc network_log {args} {
+    set options [dict merge {-phases {i s} -garble 0} $args]
+    set lines {}
+    foreach phase [dict get $options -phases] scale {1 2} {
+        lappend lines "transfer $phase 0.999 [expr {0.999 / (0.5 / $scale)}]" "network $phase"
+        lappend lines "inoise_total = 1e-3" "onoise_total = 9e-4"
+        lappend lines "onoise_total_n.xop.x1.nsg13_lv_nmos = 5e-3"
+        lappend lines "onoise_total_n.xop.x1.nsg13_lv_nmos_idid = [expr {$scale * 3e-5}]"
+        lappend lines "onoise_total_n.xop.x1.nsg13_lv_nmos_flicker = 1e-3"
+        lappend lines "onoise_total_n.xop.x2.nsg13_lv_pmos = 7e-3"
+        lappend lines "onoise_total_n.xop.x2.nsg13_lv_pmos_igig = [expr {$scale * 4e-5}]"
+        lappend lines "onoise_total_r.xop.x3.r1 = 1e-3"
+        lappend lines "onoise_total_r.xop.x3.r1_1overf = 1e-3"
+        lappend lines "onoise_total_n.xsamp.xmtsp.nsg13_lv_nmos = 9e-3"
+        lappend lines "onoise_total_n.xsamp.xmtsp.nsg13_lv_nmos_idid = 6e-4"
+        if {[dict get $options -garble]} {
+            lappend lines "onoise_total_n.xop.x4.nsg13_lv_nmos = 1e-5" "onoise_total_n.xop.x4.nsg13_lv_nmos_idid = nan"
+        }
+        lappend lines "end $phase"
+    }
+    return [join $lines \n]
+}
+
+test extract-17 {frozen noise: the opamp's own generators in quadrature, flicker and other blocks left out} -body {
+    set log [network_log]
+    list [near [extract::network_noise $log i] 5e-5 1e-9] [near [extract::network_noise $log s] 1e-4 1e-9]
+} -result {1 1}
+
+test extract-18 {feedback factor of each phase from its transfer line} -body {
+    set log [network_log]
+    list [near [extract::network_beta $log i] 0.5 1e-9] [near [extract::network_beta $log s] 0.25 1e-9]
+} -result {1 1}
+
+test extract-19 {a missing section, a log without opamp generators or a garbled total fails} -body {
+    list [catch {extract::network_noise [network_log -phases i] s} one] [string match "*phase s*" $one] \
+        [catch {extract::network_noise [string map {xop. xamp.} [network_log]] i} two] \
+        [string match "*no generator*" $two] \
+        [catch {extract::network_noise [network_log -garble 1] i}] \
+        [catch {extract::network_beta [network_log -phases i] s}]
+} -result {1 1 1 1 1 1}
+
+# comparator side and residue gain
+
+test extract-20 {comparator side per side, idle and evaluating, in either order of the lines} -body {
+    set one [extract::comparator_side "cin 0 30e-15 31e-15\ncin 1 86e-15 87e-15"]
+    set two [extract::comparator_side "cin 1 86e-15 87e-15\ncin 0 30e-15 31e-15"]
+    list [expr {[lsort -stride 2 $one] eq [lsort -stride 2 $two]}] [near [dict get $one idle_n] 31e-15 1e-12] \
+        [near [dict get $one eval_p] 86e-15 1e-12]
+} -result {1 1 1}
+
+test extract-21 {a missing state, a third state or a garbled reading of the comparator side fails} -body {
+    list [catch {extract::comparator_side "cin 0 30e-15 31e-15"}] \
+        [catch {extract::comparator_side "cin 0 30e-15 31e-15\ncin 1 86e-15 87e-15\ncin 2 1e-15 1e-15"}] \
+        [catch {extract::comparator_side "cin 0 30e-15 x\ncin 1 86e-15 87e-15"}]
+} -result {1 1 1}
+
+test extract-22 {residue gain: the pair's plates against the comparator side} -body {
+    list [near [extract::residue_gain 800e-15 800e-15 0 0] 1 1e-12] \
+        [near [extract::residue_gain 800e-15 800e-15 40e-15 168e-15] [expr {1680.0 / 1848}] 1e-12] \
+        [near [extract::residue_gain 800e-15 400e-15 0 0] 0.5 1e-12]
+} -result {1 1 1}
 
 # ngspice logs
 

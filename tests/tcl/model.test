@@ -134,8 +134,8 @@ test model-6 {a garbled value fails} -body {
 } -match glob -result {1 {{model: *cf_p is not a number: abc}}}
 
 test model-7 {a value with trailing text fails} -body {
-    model_failure [model_run +params=[model_params trailing -set {gain 1e30x}] +mode=dc +x=0.3 +clocks=10]
-} -match glob -result {1 {{model: *gain is not a number: 1e30x}}}
+    model_failure [model_run +params=[model_params trailing -set {gain_4 1e30x}] +mode=dc +x=0.3 +clocks=10]
+} -match glob -result {1 {{model: *gain_4 is not a number: 1e30x}}}
 
 test model-8 {a missing parameter file fails} -body {
     model_failure [model_run +params=[file join $model_scratch none.params] +mode=dc +x=0.3 +clocks=10]
@@ -186,6 +186,205 @@ test model-14 {the testbench reports the number of codes it wrote} -body {
     set run [model_run +params=$model_ideal +mode=sine +settle=16 +clocks=200 +periods=3]
     list [dict get $run status] [llength [dict get $run codes]] [regexp -line {^model: wrote 200 codes$} [dict get $run output]]
 } -result {0 200 1}
+
+# the record of a run: a list of {code w_s w_i} triples, one a clock
+proc model_record {args} {
+    global model_scratch
+    set path [file join $model_scratch record.txt]
+    file delete $path
+    model_codes +record=$path {*}$args
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+proc model_level {code} {
+    return [expr {(2.0 * $code - 15) / 15 * 0.66}]
+}
+
+# spread of the phase-I steps about x - y, and of the phase-S steps about r[n] - r[n-1]
+proc model_step_spread {record x} {
+    set previous_w_i 0.0
+    set previous_r ""
+    set spread_i {}
+    set spread_s {}
+    foreach line $record {
+        lassign $line code w_s w_i
+        set r [expr {$previous_w_i - [model_level $code]}]
+        if {$previous_r ne ""} {
+            lappend spread_s [expr {$w_s - $previous_w_i - ($r - $previous_r)}]
+        }
+        lappend spread_i [expr {$w_i - $w_s - ($x - [model_level $code])}]
+        set previous_w_i $w_i
+        set previous_r $r
+    }
+    return [list [model_rms $spread_i] [model_rms $spread_s]]
+}
+
+proc model_rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# noise on with kT/C negligible: at 10 nK the sampling noise is below 1 nV
+set model_frozen {noise_on 1 temp_c -273.14999999}
+
+test model-15 {frozen noise: the phase-I steps spread by (Cs + Ctrim)/Cf times frozen_i_v} -body {
+    set record [model_record +params=[model_params frozen_i -set [dict merge $model_frozen {frozen_i_v 1e-3}]] \
+        +mode=dc +x=0.1 +clocks=4000]
+    lassign [model_step_spread $record 0.1] spread_i spread_s
+    set gain [expr {(795e-15 + 127 * 0.18068e-15) / 795e-15}]
+    list [expr {abs($spread_i / 1e-3 - $gain) < 0.04}] [expr {$spread_s < 1e-7}]
+} -result {1 1}
+
+test model-16 {frozen noise: the phase-S steps spread by (2 Cq + 2 Ctop)/Cf times frozen_s_v} -body {
+    set tops {arr_a_top_p 40e-15 arr_a_top_n 40e-15 arr_b_top_p 40e-15 arr_b_top_n 40e-15 arr_c_top_p 40e-15 arr_c_top_n 40e-15}
+    set record [model_record +params=[model_params frozen_s -set [dict merge $model_frozen {frozen_s_v 1e-3} $tops]] \
+        +mode=dc +x=0.1 +clocks=4000]
+    lassign [model_step_spread $record 0.1] spread_i spread_s
+    list [expr {abs($spread_s / 1e-3 - 2 * 835.0 / 795) < 0.04}] [expr {$spread_i < 1e-7}]
+} -result {1 1}
+
+test model-17 {frozen noise repeats for one seed and is off with noise_on 0} -body {
+    set noisy [model_params frozen_on -set [dict merge $model_frozen {frozen_i_v 3e-3 frozen_s_v 3e-3}]]
+    set quiet [model_params frozen_off -set {frozen_i_v 3e-3 frozen_s_v 3e-3}]
+    set ideal [model_codes +params=$model_ideal +mode=dc +x=0.3 +clocks=300]
+    list [expr {[model_codes +params=$noisy +mode=dc +x=0.3 +clocks=300] ne $ideal}] \
+        [expr {[model_codes +params=$noisy +mode=dc +x=0.3 +clocks=300] eq [model_codes +params=$noisy +mode=dc +x=0.3 +clocks=300]}] \
+        [expr {[model_codes +params=$quiet +mode=dc +x=0.3 +clocks=300] eq $ideal}]
+} -result {1 1 1}
+
+# least-squares k of w_s[n] - w_i[n-1] = k (r[n] - r[n-1]) from the third clock on
+proc model_k {record} {
+    set previous_w_i 0.0
+    set previous_r ""
+    set numerator 0.0
+    set denominator 0.0
+    set n 0
+    foreach line $record {
+        lassign $line code w_s w_i
+        set r [expr {$previous_w_i - [model_level $code]}]
+        if {$previous_r ne "" && $n >= 2} {
+            set d [expr {$r - $previous_r}]
+            set numerator [expr {$numerator + ($w_s - $previous_w_i) * $d}]
+            set denominator [expr {$denominator + $d * $d}]
+        }
+        set previous_w_i $w_i
+        set previous_r $r
+        incr n
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+test model-18 {the comparator side takes its share of the pair's charge: k = 2 Cq / (2 Cq + Ccmp)} -body {
+    set ideal [model_k [model_record +params=$model_ideal +mode=dc +x=0.3 +clocks=200]]
+    set cmp [expr {0.1 * 2 * 795e-15}]
+    set shared [model_k [model_record +params=[model_params shared -set [list cmp_cap_p $cmp cmp_cap_n $cmp]] \
+        +mode=dc +x=0.3 +clocks=200]]
+    set tops {arr_a_top_p 40e-15 arr_a_top_n 40e-15 arr_b_top_p 40e-15 arr_b_top_n 40e-15 arr_c_top_p 40e-15 arr_c_top_n 40e-15}
+    set both [model_k [model_record +params=[model_params both -set [dict merge [list cmp_cap_p $cmp cmp_cap_n $cmp] $tops]] \
+        +mode=dc +x=0.3 +clocks=200]]
+    list [expr {abs($ideal - 1) < 1e-9}] [expr {abs($shared - 1 / 1.1) < 1e-9}] \
+        [expr {abs($both - 1670.0 / (1670 + 159)) < 1e-9}]
+} -result {1 1 1}
+
+# the phase-I step that a gain table gives, solved here by bisection with e(w) summed in fine
+# steps: w_i (1 + (1 + L / Cf) e(w_i) / w_i) = w_s (1 + e(w_s) / w_s) + x - y
+proc model_table_error {w levels gains} {
+    set steps 2000
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set v [expr {($i + 0.5) * $w / $steps}]
+        set inverse [model_interpolate $v $levels [lmap gain $gains {expr {1.0 / $gain}}]]
+        set sum [expr {$sum + $inverse * $w / $steps}]
+    }
+    return $sum
+}
+
+proc model_interpolate {v levels values} {
+    if {$v <= [lindex $levels 0]} {
+        return [lindex $values 0]
+    }
+    if {$v >= [lindex $levels end]} {
+        return [lindex $values end]
+    }
+    for {set k 0} {$v > [lindex $levels $k+1]} {incr k} {}
+    set fraction [expr {($v - [lindex $levels $k]) / ([lindex $levels $k+1] - [lindex $levels $k])}]
+    return [expr {[lindex $values $k] + $fraction * ([lindex $values $k+1] - [lindex $values $k])}]
+}
+
+proc model_phase_i {w_s x y levels gains load} {
+    set target [expr {$w_s + [model_table_error $w_s $levels $gains] + $x - $y}]
+    set low -2.0
+    set high 2.0
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        set value [expr {$middle + (1 + $load) * [model_table_error $middle $levels $gains]}]
+        if {$value < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+set model_levels {-0.73 -0.5 -0.25 0 0.25 0.5 0.73}
+set model_falling {1000 1600 1900 2000 1800 1400 900}
+
+proc model_table_params {name gains} {
+    global model_levels
+    set values {}
+    set k 0
+    foreach gain $gains {
+        incr k
+        lappend values gain_$k $gain
+    }
+    return [model_params $name -set $values]
+}
+
+test model-19 {a falling gain table: each phase-I step as the integral of 1/A gives it, either side} -body {
+    global model_levels model_falling
+    set errors {}
+    foreach x {0.45 -0.45} {
+        set record [model_record +params=[model_table_params falling $model_falling] +mode=dc +x=$x +clocks=40]
+        set worst 0.0
+        foreach line $record {
+            lassign $line code w_s w_i
+            set load [expr {(795.0 + 127 * 0.18068) / 795}]
+            set expected [model_phase_i $w_s $x [model_level $code] $model_levels $model_falling $load]
+            set worst [expr {max($worst, abs($w_i - $expected))}]
+        }
+        lappend errors [expr {$worst < 1e-8}]
+    }
+    set errors
+} -result {1 1}
+
+test model-20 {a gain that falls at full scale changes the codes; a flat table of 1e30 does not} -body {
+    set ideal [model_codes +params=$model_ideal +mode=sine +settle=16 +clocks=2000 +periods=3]
+    set falling [model_codes +params=[model_table_params low {1000 3000 4000 4000 4000 3000 1000}] \
+        +mode=sine +settle=16 +clocks=2000 +periods=3]
+    set flat [model_codes +params=[model_table_params flat {4000 4000 4000 4000 4000 4000 4000}] \
+        +mode=sine +settle=16 +clocks=2000 +periods=3]
+    list [expr {$falling ne $flat}] [expr {$flat ne $ideal}]
+} -result {1 1}
+
+test model-21 {a gain that is not positive, states out of order, or a table off mid-scale fails} -body {
+    list [model_failure [model_run +params=[model_params reversed -set {gain_4 -2000}] +mode=dc +x=0.3 +clocks=10]] \
+        [model_failure [model_run +params=[model_params order -set {state_5 -0.3}] +mode=dc +x=0.3 +clocks=10]] \
+        [model_failure [model_run +params=[model_params side -set {state_1 0.01 state_2 0.02 state_3 0.03 state_4 0.04}] \
+            +mode=dc +x=0.3 +clocks=10]]
+} -match glob -result {{1 {{model: *gain_4 must be positive}}} {1 {{model: *state_5 must lie above state_4}}} {1 {{model: *must span mid-scale}}}}
+
+test model-22 {a missing frozen-noise or comparator-side parameter fails with its name} -body {
+    list [model_failure [model_run +params=[model_params no_frozen -drop frozen_s_v] +mode=dc +x=0.3 +clocks=10]] \
+        [model_failure [model_run +params=[model_params no_cmp -drop cmp_cap_n] +mode=dc +x=0.3 +clocks=10]] \
+        [model_failure [model_run +params=[model_params negative -set {cmp_cap_p -1e-15}] +mode=dc +x=0.3 +clocks=10]]
+} -match glob -result {{1 {{model: *missing parameter frozen_s_v}}} {1 {{model: *missing parameter cmp_cap_n}}} {1 {{model: *must not be negative}}}}
 
 file delete -force $model_scratch
 cleanupTests

@@ -52,4 +52,17 @@ test model-bench-5 {the runner returns every code of a run and fails on a bad pa
     file delete -force $dir
 } -result {40 {7 12 11 10} 1 1}
 
+test model-bench-6 {the unfrozen and noiseless parameter files change only their own entries} -setup {
+    set dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model-bench-files-[pid]]
+    file mkdir $dir
+} -body {
+    set params [dict create gain_1 2000 frozen_i_v 1.4e-4 frozen_s_v 2.7e-4 noise_on 1 seed 3]
+    set unfrozen [measure::read_text [model::unfrozen $params [file join $dir unfrozen.txt]]]
+    set quiet [measure::read_text [model::noiseless $params [file join $dir quiet.txt]]]
+    list [string trim $unfrozen] [string trim $quiet]
+} -cleanup {
+    file delete -force $dir
+} -result [list "gain_1 2000\nfrozen_i_v 0\nfrozen_s_v 0\nnoise_on 1\nseed 3" \
+    "gain_1 2000\nfrozen_i_v 0.00014\nfrozen_s_v 0.00027\nnoise_on 0\nseed 3"]
+
 cleanupTests

@@ -37,6 +37,55 @@ proc lcg_noise {count rms seed} {
     return $result
 }
 
+# transform
+
+# the DFT summed directly, as the reference for the transform
+proc direct_dft {samples} {
+    set count [llength $samples]
+    set step [expr {-2 * acos(-1) / $count}]
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k < $count} {incr k} {
+        set a 0.0
+        set b 0.0
+        set n 0
+        foreach x $samples {
+            set angle [expr {$step * (($k * $n) % $count)}]
+            set a [expr {$a + $x * cos($angle)}]
+            set b [expr {$b + $x * sin($angle)}]
+            incr n
+        }
+        lappend real $a
+        lappend imaginary $b
+    }
+    return [list $real $imaginary]
+}
+
+proc largest_difference {first second} {
+    set largest 0.0
+    foreach a $first b $second {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return $largest
+}
+
+test fft-1 {the transform agrees with a direct sum on lengths of mixed factors and of primes} -body {
+    lmap count {2000 231 13 1} {
+        set samples [lcg_noise $count 1.0 $count]
+        lassign [spectrum::fft $samples [lrepeat $count 0.0]] real imaginary
+        lassign [direct_dft $samples] direct_real direct_imaginary
+        expr {max([largest_difference $real $direct_real], [largest_difference $imaginary $direct_imaginary]) < 1e-9}
+    }
+} -result {1 1 1 1}
+
+test fft-2 {an impulse at n = 1 turns by one bin's angle a bin, and a constant lands in bin 0} -body {
+    lassign [spectrum::fft {0 1 0 0 0} {0 0 0 0 0}] real imaginary
+    lassign [spectrum::fft {2 2 2 2 2 2} {0 0 0 0 0 0}] flat_real flat_imaginary
+    list [lmap a $real b $imaginary {format %.6f [expr {atan2($b, $a)}]}] \
+        [format %.12f [lindex $flat_real 0]] \
+        [expr {max([largest_difference [lrange $flat_real 1 end] {0 0 0 0 0}], [largest_difference $flat_imaginary {0 0 0 0 0 0}]) < 1e-12}]
+} -result {{0.000000 -1.256637 -2.513274 2.513274 1.256637} 12.000000000000 1}
+
 # bin powers
 
 test bins-1 {coherent sines read A^2/2 in their bins and nothing beside them} -body {

@@ -15,16 +15,31 @@ proc near {a b tolerance} {
 
 # synthetic trim.txt
 
-# Clock edge n lies at (4.5 + n) T. Clock n = 6 g + s + 2 is slot s of group g: slot 0 resets
-# the integrator to 0, slot 1 settles to -settle, slots 2 to 5 run the group's four codes (code
-# 64 in group 0, codes 4 (g - 1) to 4 g - 1 after it). Reset rises at 78 ns into slot 0 and
-# falls there in slot 1. A code clock adds offset(code) + leak w to the integrator in phase I
-# (170 to 250 ns). offset(0) is -base, and the step from c to c + 1 is 0.3 mV unless the
-# steps option sets it.
+# Clock edge n lies at (4.5 + n) T, and clock n = k + 2 runs slot k of the bench's schedule
+# (benches/make_trim_codes.tcl): a reset slot puts the integrator to 0, the settling slot after
+# it to -settle, and a code slot adds offset(code) + leak w in phase I (170 to 250 ns). Reset
+# rises at 78 ns into a reset slot and falls there in the settling slot. offset(0) is -base,
+# and the step from c to c + 1 is 0.3 mV unless the steps option sets it.
+source [file join $root benches make_trim_codes.tcl]
+
+proc slots {groups} {
+    set result {}
+    foreach group $groups {
+        lappend result [list reset [lindex $group 0]] [list settle [lindex $group 0]]
+        foreach code $group {
+            lappend result [list code $code]
+        }
+    }
+    lappend result [list reset [lindex $groups end end]]
+    return $result
+}
+
 proc write_record {path args} {
-    set options [dict merge {-leak -700e-6 -base 0.02 -steps {} -settle 0.004 -vdig 1.2 -last 200} $args]
+    set options [dict merge [list -leak -700e-6 -base 0.02 -steps {} -settle 0.004 -vdig 1.2 -last 200 \
+        -groups [dict get [codes::benches] trim_codes.inc]] $args]
     dict with options {}
     set period 312.5e-9
+    set plan [slots ${-groups}]
 
     set offsets [expr {-${-base}}]
     for {set code 0} {$code < 127} {incr code} {
@@ -38,18 +53,16 @@ proc write_record {path args} {
     set w 0.0
     for {set n 0} {$n <= ${-last}} {incr n} {
         set edge [expr {(4.5 + $n) * $period}]
-        set slot [expr {$n < 2 ? 0 : ($n - 2) % 6}]
-        set group [expr {($n - 2) / 6}]
-        set reset_before [expr {$n < 3 || $slot == 1}]
-        set reset_after [expr {$n < 2 || $slot == 0}]
+        set kind [expr {$n < 2 || $n - 2 >= [llength $plan] ? "reset" : [lindex $plan $n-2 0]}]
+        set code [expr {$n < 2 || $n - 2 >= [llength $plan] ? 0 : [lindex $plan $n-2 1]}]
+        set previous [expr {$n < 3 || $n - 3 >= [llength $plan] ? "reset" : [lindex $plan $n-3 0]}]
+        set reset_before [expr {$previous eq "reset"}]
+        set reset_after [expr {$kind eq "reset"}]
         set before $w
-        if {$slot == 0} {
-            set w 0.0
-        } elseif {$slot == 1} {
-            set w [expr {-${-settle}}]
-        } else {
-            set code [expr {$group == 0 ? 64 : 4 * ($group - 1) + $slot - 2}]
-            set w [expr {$w + [lindex $offsets $code] + ${-leak} * $w}]
+        switch -exact -- $kind {
+            reset {set w 0.0}
+            settle {set w [expr {-${-settle}}]}
+            code {set w [expr {$w + [lindex $offsets $code] + ${-leak} * $w}]}
         }
         foreach {offset clk reset level} [list 0 0 $reset_before $before 0.5 1 $reset_before $before \
                 78 1 $reset_before $before 78.2 1 $reset_after $before 156.25 1 $reset_after $before \
@@ -75,11 +88,11 @@ proc record_folder {name args} {
 }
 
 # exit status, printed figures (a dict in print order) and whole output of trim_post.tcl
-proc run_post {folder vdig} {
+proc run_post {folder vdig args} {
     global env post
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_VDIG) $vdig
-    set failed [catch {exec [info nameofexecutable] $post 2>@1} output]
+    set failed [catch {exec [info nameofexecutable] $post {*}$args 2>@1} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -167,12 +180,27 @@ test post-8 {a missing trim.txt, a missing, garbled or wild supply fail} -body {
 } -result {1 1 1 1 1 1 1}
 
 test post-9 {a missing column fails} -body {
-    trim::figures [dict remove $nominal_data v(rst0)] 1.2 [trim::read_sources $trim::codes_file]
+    trim::figures [dict remove $nominal_data v(rst0)] 1.2 [trim::read_sources $trim::codes_file] 1
 } -returnCodes error -result {trim.txt has no column v(rst0)}
 
 test post-10 {logic that swings half the supply gives no reset release} -body {
     lassign [run_post [lindex [record_folder half -vdig 0.5] 0] 1.2] failed figures output
     list $failed [string match "*expected 33 reset releases, found 0*" $output]
+} -result {1 1}
+
+test post-11 {the carry bench reads its steps at the carries alone, and must not be read as every code} -body {
+    set carry_groups [dict get [codes::benches] trim_carry_codes.inc]
+    set folder [lindex [record_folder carry -groups $carry_groups -last 33 -steps {63 0.1e-3 95 0.45e-3}] 0]
+    lassign [run_post $folder 1.2 trim_carry_codes.inc some] failed figures
+    lassign [run_post $folder 1.2 trim_carry_codes.inc every] every_failed every_figures every_output
+    list $failed [dict get $figures step_min_mv] [dict get $figures step_min_code] \
+        [dict get $figures step_max_mv] [dict get $figures step_max_code] \
+        $every_failed [string match "*code 0 has no clock (112 codes missing)*" $every_output]
+} -result {0 0.1 63 0.45 95 1 1}
+
+test post-12 {a coverage other than every or some fails} -body {
+    lassign [run_post $nominal_folder 1.2 trim_codes.inc all] failed figures output
+    list $failed [string match "*the coverage must be every or some, got \"all\"*" $output]
 } -result {1 1}
 
 # the code file
@@ -186,29 +214,29 @@ test codes-1 {the code file decodes to the schedule of the bench} -body {
 } -result {64 64 0 0 1 2 3 4 4 5 6 7 124 127}
 
 test codes-2 {a bit stuck at 0 gives codes twice and fails} -body {
-    trim::figures $nominal_data 1.2 [sources_with vt0 {0 0}]
+    trim::figures $nominal_data 1.2 [sources_with vt0 {0 0}] 1
 } -returnCodes error -result {code 0 has more than one clock}
 
 test codes-3 {a bit stuck at 1 gives codes twice and fails} -body {
-    list [catch {trim::figures $nominal_data 1.2 [sources_with vt6 {0 1}]} message] $message
+    list [catch {trim::figures $nominal_data 1.2 [sources_with vt6 {0 1}] 1} message] $message
 } -result {1 {code 64 has more than one clock}}
 
 test codes-4 {a leak group that does not hold one code fails} -body {
     set points [dict get [trim::read_sources $trim::codes_file] vt0]
     trim::figures $nominal_data 1.2 [sources_with vt0 [list 0 0 2.8e-6 0 2.8002e-6 1 3.0e-6 1 3.0002e-6 0 \
-        {*}[lrange $points 2 end]]]
-} -returnCodes error -result {the leak group must hold one code, trim_codes.inc gives 65, 64, 64, 64}
+        {*}[lrange $points 2 end]]] 1
+} -returnCodes error -result {the leak group must hold one code, the code file gives 65, 64, 64, 64}
 
 test codes-5 {one reset release fewer in the code file fails} -body {
     set points [dict get [trim::read_sources $trim::codes_file] vrst]
-    trim::figures $nominal_data 1.2 [sources_with vrst [lrange $points 0 end-8]]
-} -returnCodes error -match glob -result {trim_codes.inc releases reset 32 times, 128 codes in*groups of 4 after the leak group need 33}
+    trim::figures $nominal_data 1.2 [sources_with vrst [lrange $points 0 end-8]] 1
+} -returnCodes error -result {expected 32 reset releases, found 33}
 
 test codes-6 {releases of the code file half a clock away from those of the record fail} -body {
     set points [dict get [trim::read_sources $trim::codes_file] vrst]
     set shifted [concat {*}[lmap {time level} $points {list [expr {$time + 156e-9}] $level}]]
-    trim::figures $nominal_data 1.2 [sources_with vrst $shifted]
-} -returnCodes error -match glob -result {reset release 0 lies at 2.42* s in trim.txt but at 2.57* s in*trim_codes.inc}
+    trim::figures $nominal_data 1.2 [sources_with vrst $shifted] 1
+} -returnCodes error -match glob -result {reset release 0 lies at 2.42* s in trim.txt but at 2.57* s in*the code file}
 
 test codes-7 {a code sampled on an edge of its bit fails} -body {
     set period 312.5e-9
@@ -229,7 +257,24 @@ test codes-8 {a garbled line, a level other than 0 or vdig and a missing source 
         catch {trim::read_sources $path} message
         string map [list $scratch/ ""] $message
     }
-} -result {{garbled.inc:7 is not a pwl source} {level.inc:7 has the level "1.2", only 0 and {vdig} are expected} {odd.inc:7 has an odd number of pwl values} {missing.inc has no source vt2}}
+} -result {{garbled.inc:8 is not a pwl source} {level.inc:8 has the level "1.2", only 0 and {vdig} are expected} {odd.inc:8 has an odd number of pwl values} {missing.inc has no source vt2}}
+
+test codes-9 {the committed code files are what benches/make_trim_codes.tcl writes} -body {
+    set here $codes::here
+    set codes::here $scratch
+    foreach {name groups} [codes::benches] {
+        codes::write $name $groups
+    }
+    set codes::here $here
+    lmap name [dict keys [codes::benches]] {
+        expr {[measure::read_text [file join $scratch $name]] eq [measure::read_text [file join $root benches $name]]}
+    }
+} -result {1 1}
+
+test codes-10 {the carry bench's code file holds two codes either side of each carry, each once} -body {
+    set groups [dict get [codes::benches] trim_carry_codes.inc]
+    list [lsort -unique [lindex $groups 0]] [lrange $groups 1 end]
+} -result {64 {{14 15 16 17} {30 31 32 33} {62 63 64 65} {94 95 96 97}}}
 
 file delete -force $scratch
 foreach saved $saved_env {

@@ -35,10 +35,14 @@ reasons that start with 'tool:', and the same decks run through the project's Ne
 shim (see "Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer
 at tt to their rows, and `make limshim-corners` runs dc at the other corners. The loop model
 (see "Loop model" below) takes its parameters from block runs at each corner and mismatch
-sample and meets the sndr and offset_in_trim_range rows, while its per-sample SNDR misses the
-project row `sndr_worst_seed`. The opamp's gain at the full-scale state (row `fullscale_gain`)
-and at ss_hot (row `dc_gain` of `signoff/opamp.toml`), the worst mismatch sample's SNDR and the
-calibration logic stand in `signoff/pending` too.
+sample, with the opamp's noise frozen on the summing nodes, its gain against the output state
+and the comparator's capacitance on the converting pair, and meets the sndr row by half a
+decibel. Its per-sample SNDR misses the project row `sndr_worst_seed`, and at five mismatch
+samples the opamp's gain is reversed near the full-scale state, so the model bench fails there
+and `offset_in_trim_range` stands in `signoff/pending`. The model's residue gain sits 0.017
+below the transistors' at tt (project row `model_residue_gain`). The opamp's gain at the
+full-scale state (row `fullscale_gain`) and at ss_hot (row `dc_gain` of `signoff/opamp.toml`)
+and the calibration logic stand in `signoff/pending` too.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
@@ -209,18 +213,29 @@ lands the gate strap of one inp unit on the inn track, and LVS must find it.
 `model/luazero_loop.sv` is a real-number model of the loop in SystemVerilog, run by Icarus
 Verilog through its testbench `model/luazero_model_tb.sv`. Each clock it does what the circuit
 does: the tracking pair takes the integrator output, the pair converts it against its own group
-capacitors and the comparator offset, P dumps its residue and the held array dumps its own with
-swapped plates, and phase I moves the sampled input and the trim DAC's charge through the Cs
-groups onto Cf. Every charge transfer divides by Cf(1 + 1/A) plus the capacitance on the
-summing node over A, so finite gain gives both the gain error and the integrator's leak. Every
-capacitor is held per side, so mismatch enters as the block runs drew it. With ideal parameters
-the model gives, code for code, the sequence of `tests/tcl/reference_loop.tcl`, a short loop
-written from the loop equations (tests model-2 to model-4 of `tests/tcl/model.test`).
+capacitors, the comparator's input capacitance and the comparator offset, P dumps its residue
+and the held array dumps its own with swapped plates, and phase I moves the sampled input and
+the trim DAC's charge through the Cs groups onto Cf. At the pair's split the comparator side
+keeps its share of the charge, so the residue that the dumps carry, and with it the residue
+gain k, comes from the arrays' and the comparator's capacitances. Every charge transfer leaves
+on the summing nodes the error of an opamp whose gain falls with the output state: 1/A is
+taken linear between seven output levels of a block run, from -0.73 to +0.73 V differential,
+so finite gain gives the gain error, the integrator's leak and the distortion of a gain that
+sags at the full-scale state. Every capacitor is held per side, so mismatch enters as the block
+runs drew it. With ideal parameters the model gives, code for code, the sequence of
+`tests/tcl/reference_loop.tcl`, a short loop written from the loop equations (tests model-2 to
+model-4 of `tests/tcl/model.test`).
 
 Thermal noise is an estimate and is seeded: kT/C of Cs in both phases (4kT/Cs on the sampled
-input), kT/C of each array on its tracked value, and the opamp's noise sampled on the tracking
-pair. The last comes from `.noise`: the input-referred density at 1 MHz times the closed-loop
-noise gain over a one-pole noise bandwidth, which ngspice cannot give for a clocked circuit.
+input), kT/C of each array on its tracked value, the opamp's noise sampled on the tracking pair,
+and the opamp's noise frozen on the plates that leave the summing nodes: Cs and the trim at the
+end of phase I, P and H at the end of phase S. The tracking-pair term comes from `.noise` as the
+input-referred density at 1 MHz times the closed-loop noise gain over a one-pole noise
+bandwidth. The two frozen terms come from `.noise` runs of the phase-I and phase-S networks
+(`frozen.sp`), integrated over frequency on the leaving plates behind their switches, with only
+the opamp's own noise generators summed, because the switches' kT/C is already in the model.
+ngspice cannot give the noise of a clocked circuit, so every one of these figures is an
+estimate.
 
 The model bench (`benches/model.tcl`, a command bench) takes its parameters from block runs at
 its own corner and mismatch sample, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the
@@ -228,9 +243,15 @@ opamp extracted from its layout (`model/extract.tcl`, decks in `benches/model/`)
 
 | parameters | block run |
 |---|---|
-| groups of Cs, Cf, the three arrays' groups and top plates, each trim bit | `caps.sp`: an ac drive on vrefp with each block in the state in which its charge reaches the integrator, read as the current of a held summing node, at one-hot codes |
-| opamp gain, closed-loop offset, noise density | `opamp.sp`: operating point under differential feedback, open-loop ac at 10 Hz, `.noise` |
+| groups of Cs, Cf, the three arrays' groups and top plates, each trim bit, the comparator side of the converting pair | `caps.sp`: an ac drive on vrefp with each block in the state in which its charge reaches the integrator, read as the current of a held summing node, at one-hot codes; the comparator, its wiring and the third array's open compare switch evaluating |
+| opamp gain and its phase at seven output states, closed-loop offset, noise density | `opamp.sp`: operating points under differential feedback, each state held by the feedback, open-loop ac at 10 Hz, `.noise` |
+| frozen opamp noise of phases I and S, their feedback factors and noise bandwidths | `frozen.sp`: `.noise` and a 100 kHz ac run of each phase's network with the extracted opamp |
 | comparator offset | `comparator.sp`: a 0.25 mV staircase of the input over 65 clocked decisions |
+
+A gain whose phase at 10 Hz lies beyond 90 degrees at any output state is reversed: the stage's
+conductance is negative and the integrator grows instead of leaking. The extraction fails the
+run then, with the state, gain and phase named, so that a reversed gain is never read as a large
+one (design review finding 32).
 
 The input-referred offset is the opamp's closed-loop offset times (Cs + 2 Cq)/Cs, because Cs and
 the two dumping arrays each carry it onto the summing node every clock. Switch injection, equal
@@ -264,18 +285,54 @@ tt, the nominal Cs groups put back alone lifted the two worst samples from 60.9 
 Data-weighted averaging of Cs as 15 unit elements is the fix; it is not built
 (`signoff/pending`, `sndr_worst_seed`).
 
-The dc bench's post script runs the same block runs at its corner, starts the model from the
-transistor run's integrator state and held residue at the window's first clock, and prints the
-difference of the two 128-clock means as `agree_pct_fs` (row model_agreement). With the kit's
-model the dc deck stops, so the figure comes through the shim. The dc deck through the shim
-at tt (`make limshim-run`) and at the other corners (`make limshim-corners`) ran in scratch
-copies of this change, and its post script ran again on their records once the model's offset
-came from the opamp alone: the model's mean was 299.06, 299.06, 300.44 and 300.44 mV at tt,
-ss_hot, ss_cold and ff_cold against the transistors' 299.06, 299.06, 299.75 and 299.75 mV, so
-agree_pct_fs read 0.000, 0.000, 0.115 and 0.115 % FS (limit 0.2). The model gave the
-transistors' codes for the first 13, 6, 3 and 7 clocks of the window and then parted from them:
-its residue gain, set by the array and Cf capacitances, is 0.999, while the dc bench fits 0.962
-to 0.981 to the transistors (design review finding 28).
+The dc bench's post script runs the same block runs at its corner, noise off, and runs the
+model three times over the dc window from the transistor run's integrator state and held
+residue at the window's first clock:
+
+| run | figures | row |
+|---|---|---|
+| on its own decisions | `agree_pct_fs`, the difference of the two 128-clock means; `model_same_clocks` | model_agreement, at most 0.2 % FS |
+| the same record | `model_residue_gain`, k fitted to the model's own phase ends as the dc bench fits it to the transistors', and `model_k_error`, their distance | model_residue_gain, at most 0.01 (project row) |
+| the transistors' codes, restarted each clock from the transistor state | `replay_step_max_mv`, the largest difference of the integrator at every phase end | model_replay, at most 6 mV (project row) |
+
+The means of the first run move in steps of 0.115 % FS, so a model with half the residue
+feedback still agreed with them, while the other two rows fail it: in the tests of
+`tests/tcl/dc_model.test` a model whose arrays are scaled to half or to 2 % fails both, and on
+the tt record such models replay with 39 and 71 mV against 3.9 mV. The codes replayed without
+restarts (`replay_max_mv`) let differences pile up by about 1/(1 - k) and read less for the
+broken models than for the right one, so that figure is printed and holds no row.
+
+Post script run on the records of the dc deck through the shim at each corner (scratch copies
+of this change, model as described above):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| agree_pct_fs (% FS) | 0 | 0 | 0 | 0 | at most 0.2 |
+| model_same_clocks | 10 | 10 | 3 | 7 | |
+| residue gain k, transistors | 0.9682 | 0.9811 | 0.9706 | 0.9617 | 0.93 to 1.05 |
+| residue gain k, model | 0.9507 | 0.9569 | 0.9566 | 0.9438 | |
+| model_k_error | 0.0175 | 0.0242 | 0.0140 | 0.0179 | at most 0.01 (pending) |
+| replay_step_max_mv (mV) | 3.90 | 3.97 | 4.96 | 5.08 | at most 6 |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project,
+whose named row must then fail.
+
+| patch | slip | row that catches it | bench |
+|---|---|---|---|
+| `crossed_compensation.patch` | the cascode compensation capacitors drawn to the cascode nodes of the opposite sides | phase_margin | stability, four corners |
+| `trim_series_cap_unreset.patch` | the reset switches of the trim DAC's series capacitors left out | trim_carry_step_min | trim_carry, typical |
+| `sampler_msb_group_short.patch` | the 8-unit Cs groups drawn seven units long | sndr | model, four corners |
+| `pair_gate_on_wrong_input.patch` | one input-pair unit's gate on the other input's track | LVS of `signoff/opamp.toml` | layout |
+
+The trim fault leaves the series capacitors' inner plates floating, and a held code then moves
+no charge at all, so every step at the carries reads near zero: 0.0004 mV at tt, 0.011 mV at
+ss_hot and -0.008 mV at ff_cold, while ss_cold stops with 'timestep too small' on the floating
+plate (`signoff sim` of `trim_carry` on a patched scratch copy). The carry bench
+(`benches/trim_carry.sp`) runs the trim bench's circuit over four groups of four codes around
+the carries of bits 4 to 6, 31 clocks against the full bench's 199, and its row holds the same
+0.2 mV limit at typical; `trim_step_min` holds every code at every corner.
 
 ## Size and CPU time
 
@@ -403,10 +460,12 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `python3 -m pip install -r requirements.txt && make` | runs the main job, the dc bench at typical through `signoff sim` |
-| `bash .ci/run` | installs what it needs and runs `make check`: the unit tests, then `signoff run` on every configuration in `signoff/` with the shim's runs beside it (`make limshim`), and prints `signoff/pending` |
+| `bash .ci/run` | installs what it needs and runs `make check`: the shim's runs (`make limshim`) and the unit tests start first and run beside `signoff run` on every configuration in `signoff/`; then it prints the tests, the shim's figures, the CPU of every simulator run and `signoff/pending` |
 
 `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner, `make layout` draws the
-opamp and `make plots` redraws its plot in `doc/`.
+opamp and `make plots` redraws its plot in `doc/`. `tclsh benches/make_trim_codes.tcl` writes
+the code files of the two trim benches, `benches/trim_codes.inc` and
+`benches/trim_carry_codes.inc`, which are generated and committed with it.
 
 ## Layout of the repository
 
@@ -416,7 +475,8 @@ opamp and `make plots` redraws its plot in `doc/`.
 | `layout/` | the opamp's layout script and the script that plots a GDS (KLayout, Python) |
 | `benches/` | ngspice decks and the scripts that turn their waveforms into figures |
 | `tcl/measure.tcl` | the measurements in Tcl (wrdata reading, sampling, codes, start-up, dc window, residue gain and span, rotation, conversion time, trim steps) |
-| `tcl/spectrum.tcl` | bin powers and SNDR of a coherent record, rectangular and Hann |
+| `tcl/spectrum.tcl` | a mixed-radix FFT, bin powers and SNDR of a coherent record, rectangular and Hann |
+| `tcl/cpu_watch.tcl`, `tcl/cpu_report.tcl` | the CPU of every simulator process by its run folder while `make check` runs, and its sum by run |
 | `model/` | the loop model and its testbench (SystemVerilog), the parameter extraction from block runs and the model runner (Tcl) |
 | `benches/model/` | the block decks of the parameter extraction; `benches/model.tcl` is the model bench |
 | `python/luazero/measure.py` | the measurements still in Python (sinc3 tracking, phase margin, settling) |
