@@ -12,6 +12,9 @@ SHIM_CORNERS ?= ss_hot ss_cold ff_cold
 CROSSED_BENCHES ?= stability settle clockgen swing quantizer trim
 CROSSED_CORNERS ?= $(shell $(TCLSH) sim/limshim/rundeck.tcl --crossed)
 CROSSED_JOBS ?= 6
+# signoff's runs at once: one and a half a core, so that every trim run starts in the first
+# minutes rather than behind the whole-circuit decks, which hold their workers until they stop
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 # the extracted netlists of the blocks that signoff/luazero.toml gives a layout, which the
 # shim's runs simulate in place of their schematics
 EXTRACTED := $(shell $(TCLSH) sim/limshim/rundeck.tcl --extracted)
@@ -122,7 +125,7 @@ check: layout $(EXTRACTED) $(LIMSHIM)
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		nice -n 10 signoff run $$config | tee build/$$name.signoff.log || true; \
+		nice -n 10 signoff run -j $(SIGNOFF_JOBS) $$config | tee build/$$name.signoff.log || true; \
 		verdict=$$(tail -n 1 build/$$name.signoff.log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

@@ -105,6 +105,12 @@ scratch copy.
 | trim step, smallest to largest, extracted (mV) | 0.291 to 0.317 | 0.261 to 0.350 | 0.232 to 0.350 | 0.289 to 0.332 | 0.2 to 0.5 |
 | code pairs of the smallest / largest step | 22-23 / 31-32 | 2-3 / 3-4 | 107-108 / 20-21 | 2-3 / 31-32 | |
 | trim step over five mismatch samples, extracted (mV) | 0.281 to 0.342 | | | | 0.2 to 0.5 |
+
+The trim bench on KLU, in the clean-clone run of commit c24710c, read the same smallest and
+largest steps at the same code pairs at every corner and over the samples as the rows above
+(0.2906 / 0.3168, 0.2611 / 0.3497, 0.2316 / 0.3503 and 0.2893 / 0.3316 mV at tt, ss_hot, ss_cold
+and ff_cold, 0.2814 to 0.3420 mV over the samples). The carry bench read 0.2918 mV at tt, at
+the pair 15-16.
 | opamp gain at mid-scale, extracted (dB) | 68.6 | 65.8 | 74.9 | 69.9 |  |
 | gain at the full-scale state, extracted (% of mid-scale) | 81.0 | 46.9 | 93.3 | 97.1 | at least 90 (project row, pending) |
 
@@ -255,35 +261,40 @@ one (design review finding 32).
 
 The input-referred offset is the opamp's closed-loop offset times (Cs + 2 Cq)/Cs, because Cs and
 the two dumping arrays each carry it onto the summing node every clock. Switch injection, equal
-on both sides but for mismatch, is left out of it.
+on both sides but for mismatch, is left out of it (design review finding 35).
 
 It then prints the offset before trim (mean output over 4032 clocks with the input shorted and
 the trim at code 64), the trim's reach to codes 0 and 127 and the offset's share of the reach on
-its side, and the SNDR of a -4 dBFS, 9.1 kHz sine over 32000 clocks after 512, with and without
-the noise estimate. The record holds exactly 91 periods and is read under a Hann window (tone in
-three bins, bins 0 and 1 left to the dc), because a rectangular window carries the shaped noise
-above the band into it (design review finding 25). The six runs of `signoff sim` at tt took 11 min
-46 s of CPU together, and one nominal run at tt alone took 112 s by `/usr/bin/time`.
+its side, and the SNDR of a -4 dBFS, 9.1 kHz sine over 32000 clocks after 512 three times: with
+the whole noise estimate (`sndr_db`), without the frozen opamp noise (`sndr_unfrozen_db`) and
+without any noise (`sndr_noiseless_db`). The record holds exactly 91 periods and is read under a
+Hann window (tone in three bins, bins 0 and 1 left to the dc), because a rectangular window
+carries the shaped noise above the band into it (design review finding 25). The bins come from a
+mixed-radix FFT in Tcl (32000 = 2^8 5^3), 2.3 s a record where the direct sum took 15.6 s.
 
-Figures from `signoff sim signoff/luazero.toml model` at each corner in a scratch copy of the
-work of this change, with the opamp extracted and five mismatch samples a corner:
+Figures of the model bench in the clean-clone run of commit c24710c (`signoff run`, opamp
+extracted, noise an estimate); a sample whose opamp gain is reversed gives no figure:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| SNDR, nominal, noise estimate included (dB) | 76.4 | 75.9 | 76.8 | 76.1 | at least 72 (78 stretch) |
-| SNDR, nominal, noiseless (dB) | 84.0 | 81.6 | 81.3 | 79.8 | |
-| SNDR over the five samples (dB) | 60.8 to 72.6 | 60.5 to 71.3 | 60.3 to 71.7 | 61.3 to 74.0 | at least 72 (project row, pending) |
-| offset before trim over the samples (mV) | 0.20 to 4.65 | 0.00 to 4.61 | 0.59 to 4.80 | 0.44 to 4.76 | reported |
-| share of the trim range over the samples (%) | 1.1 to 24.8 | 0.0 to 24.5 | 3.2 to 25.7 | 2.3 to 25.4 | at most 100 |
-| trim reach to code 0 / 127, nominal (mV) | -19.1 / 18.8 | -19.1 / 18.8 | -19.1 / 18.7 | -19.1 / 18.8 | |
-| opamp gain, nominal / over the samples (dB) | 68.6 / 54.5 to 67.7 | 65.8 / 54.5 to 66.4 | 74.9 / 52.7 to 73.5 | 69.9 / 53.8 to 69.0 | |
+| SNDR, nominal, noise estimate included (dB) | 72.52 | 72.56 | 74.07 | 72.43 | at least 72 (78 stretch) |
+| SNDR, nominal, without the frozen noise (dB) | 78.29 | 77.68 | 77.73 | 77.87 | |
+| SNDR, nominal, noiseless (dB) | 82.69 | 80.90 | 80.93 | 79.27 | |
+| SNDR over the samples that run (dB) | 60.5 to 70.3 | 60.2 to 69.8 | 59.9 to 69.6 | 61.0 to 71.3 | at least 72 (project row, pending) |
+| same, without the frozen noise (dB) | 60.8 to 72.8 | 60.7 to 71.9 | 60.1 to 70.6 | 61.2 to 73.6 | |
+| frozen opamp noise, phase I / phase S, nominal (uV) | 139 / 273 | 142 / 272 | 108 / 196 | 130 / 253 | |
+| opamp noise density, nominal (nV/rtHz) | 18.7 | 22.7 | 17.3 | 14.7 | |
+| offset before trim over the samples that run (mV) | -1.38 to 2.01 | -1.38 to 1.79 | -1.40 to -0.59 | -1.38 to 2.23 | reported |
+| share of the trim range over the samples that run (%) | 1.1 to 10.5 | 0.1 to 9.4 | 3.2 to 7.5 | 2.4 to 11.7 | at most 100 (pending) |
+| opamp gain at mid-scale, nominal / samples that run (dB) | 68.6 / 54.5 to 67.7 | 65.8 / 54.5 to 65.2 | 74.9 / 52.7 to 54.1 | 69.9 / 53.8 to 69.0 | |
+| samples with a reversed gain | 4 | 4 | 2, 4 | 4 | |
+| model's residue gain k, nominal | 0.951 | 0.957 | 0.957 | 0.944 | |
 
-The samples miss 72 dB because the Cs groups are drawn as one capacitor each, and their mismatch
-leaves level errors of a few tenths of a millivolt in the feedback DAC that no loop shapes: at
-tt, the nominal Cs groups put back alone lifted the two worst samples from 60.9 and 63.9 dB to
-77.9 and 78.6 dB with the noise off (scratch runs of the model on their parameters).
-Data-weighted averaging of Cs as 15 unit elements is the fix; it is not built
-(`signoff/pending`, `sndr_worst_seed`).
+The samples miss 72 dB mostly because the Cs groups are drawn as one capacitor each, and their
+mismatch leaves level errors of a few tenths of a millivolt in the feedback DAC that no loop
+shapes (design review finding 26). Data-weighted averaging of Cs as 15 unit elements is the fix;
+it is not built (`signoff/pending`, `sndr_worst_seed`). The frozen opamp noise costs 4 to 6 dB
+nominal, and the opamp's first stage is the mend (findings 29 and 31).
 
 The dc bench's post script runs the same block runs at its corner, noise off, and runs the
 model three times over the dc window from the transistor run's integrator state and held
@@ -359,37 +370,49 @@ for its register, role ring and output latches, and four `sg13g2_dlygate4sd3_1` 
 the comparator clock.
 
 Each iteration evaluates the model of every MOSFET, so the cost follows the MOSFET count and the
-number of iterations. ngspice's 'Total analysis time' is elapsed time, so the CPU figures here
-come from the operating system. At ss_cold two scratch runs of the dc deck through the shim on
-the cells of commit 2aa1fec, 4 and 20 clocks after reset, took 109.9 and 376.0 CPU-s
-(`/usr/bin/time`, user time, beside a clean-clone CI run), so 16.6 CPU-s for each clock after
-reset. At tt the whole dc deck through the shim took 2,024 s of analysis for the 2 us supply
-ramp, the reset and 145 clocks in the clean-clone run of commit 75bdb3a, at full priority on a
-core of its own beside the sign-off runs, which is about 14.0 CPU-s a clock with the ramp and
-reset counted in. The extracted opamp costs about 8 % more: two scratch runs of the dc deck at
-tt side by side on the cells of 557cb4c took 2,431 s of analysis with it and 2,253 s with the
-schematic opamp. On the cells and extracted opamp of commit c70466d, which are those of
-557cb4c, the dc deck through the shim at tt took 3,359 CPU-s by `time` for `make limshim-run`
-(the post script's block runs, about 140 CPU-s, included), with four other ngspice runs on the
-machine, so about 20.6 CPU-s for each of the record's 156 clocks with the ramp and reset
-counted in. At ss_cold, in `make limshim-corners` beside the two other corners and two more
-runs, its analysis took 3,273 s of elapsed time, about 21 s a clock. The aim is 15 CPU-s a
-clock at ss_cold (`signoff/pending`, cpu_per_clock).
+number of iterations, and device evaluation took 91 % of the trim bench's analysis time in a
+31-clock run at tt (837 of 922 s, `doc/failures.rst`). ngspice's 'Total analysis time' is
+elapsed time, so the CPU figures here come from the operating system: `make check` runs
+`tcl/cpu_watch.tcl` beside everything, which reads every simulator process's CPU from `/proc`
+every 2 s by the folder it runs in, and prints the sums by run at the end. The last 2 s of a
+run are lost, and the Tcl of a command bench (the model's spectra) is not counted.
 
-A clean-clone `.ci/run` of commit 557cb4c (empty HOME, `../shared` beside it, 8 cores) took
-3,968 s of wall time and ended with exit 0, both configurations SIGNOFF OPEN: 98 pytest and 195
-tcltest cases passed, the specification rows of `signoff/luazero.toml` took 2,929 s and its two
-planted faults 1,018 s, both caught, `signoff/opamp.toml` took seconds with its layout fault
-caught, and the shim's dc, sine and quantizer runs at tt (2,563, 2,630 and 670 s) ran beside
-them. Three scratch runs of the dc deck at nice 19 shared the machine with it; the run of
-75bdb3a, alone on the machine, took 3,027 s.
+CPU of each run in the clean-clone `.ci/run` of commit c24710c (empty HOME, `../shared` beside
+it, 8 cores, nothing else on the machine), `signoff run` at its default of 8 runs at once:
 
-The clean-clone run of commit c70466d, the first with the loop model, exited 0 after 7,820 s,
-over the 120 minutes that CI allows: its specification rows took 4,932 s and its three faults
-2,834 s, with the shim's dc, sine and quantizer runs (3,478, 3,447 and 889 s) beside them
-(`doc/failures.rst`). The commit after it makes a model run about 2 CPU-minutes and runs the
-sampler fault with `--release` only; it was not run whole on a clean clone
-(`signoff/pending`, ci_time).
+| run | corners and samples | CPU-s each | CPU-s in all |
+|---|---|---|---|
+| shim: dc at tt (156 clocks) | tt | 5,061 | 5,061 |
+| shim: sine at tt | tt | 5,065 | 5,065 |
+| shim: quantizer at tt | tt | 1,163 | 1,163 |
+| trim (199 clocks, reltol 1e-4) | 4 corners, 5 samples at tt | 2,112 to 2,290 | 19,798 |
+| dc under signoff, to its stop or time-out | 4 corners | 25 to 3,187 | 5,061 |
+| sine under signoff, to its stop | tt | 1,897 | 1,897 |
+| quantizer under signoff, to its stop | 4 corners | 16 to 950 | 1,977 |
+| model, ngspice and Icarus only | 4 corners, nominal and 5 samples | 18 to 76 | 1,234 |
+| trim_carry (31 clocks) | tt | 355 | 355 |
+| settle | 4 corners | 101 to 115 | 445 |
+| stability, swing, clockgen | 4 corners each | 2 to 36 | 213 |
+| fault crossed_compensation: stability | 4 corners | 24 to 31 | 116 |
+| fault sampler_msb_group_short: model | 4 corners | 49 to 72 | 237 |
+| fault trim_series_cap_unreset: trim_carry | tt | 379 | 379 |
+| unit tests, the layout and the fault builds | | | 594 |
+
+The whole run exited with status 0 after 6,554 s of wall time (109 minutes, over the aim of
+75) and 43,595 CPU-s of simulator processes (12.1 CPU-hours). Both configurations ended SIGNOFF
+OPEN, 98 pytest and 306 tcltest cases passed, and the three planted faults of
+`signoff/luazero.toml` were caught in one round of 384 s. The trim bench took 45 % of the CPU.
+Under signoff the dc deck at tt ran out of its 75 minutes, where it had stopped at 41.7 us in
+the run of 557cb4c; the other whole-circuit decks stopped where they did then. The shim's dc and
+sine runs each ran about 84 minutes at a core of their own, while the same dc deck had taken
+3,359 CPU-s with four other runs on the machine (commit c70466d): with every core busy, a
+PSP103 evaluation costs about half as much again. `signoff run` starts its runs in the order of
+the rows, so the 20 model samples go ahead of the trim runs, and with eight at once the last two
+trim samples waited for the whole-circuit decks of dc and sine to stop and then ran alone for
+their last 25 minutes on a machine that was otherwise idle. `make check` now gives `signoff run`
+one and a half runs a core (`SIGNOFF_JOBS`, 12 on 8 cores), so that every trim run starts in the
+first minutes, and the trim bench 120 minutes against the 60 that its runs came near with eight
+at once. That setting was not run whole on a clean clone (`signoff/pending`, ci_time).
 
 ## Tools
 
