@@ -534,3 +534,15 @@ read -24,148 ppm and the steps -6.1 to 10.7 mV at ss_cold, and 0.245 to 0.386 mV
 with the extremes at the group edges (``signoff sim`` of the trim bench at each corner in
 scratch copies). The bench keeps four codes a group. A second settling clock after the lift
 would bring back the clean first clock but leave 188 clocks, 6 % under 199.
+
+CI over its aim of 75 minutes
+-----------------------------
+
+The clean-clone ``.ci/run`` of commit c24710c exited 0 after 6,554 s, with the trim fault on
+the short carry bench and the three faults in one round of 384 s. The nine trim runs took
+19,798 of its 43,595 CPU-s, and the shim's dc and sine runs ran about 84 minutes each, where
+the same dc deck had taken 56 CPU-minutes with fewer runs beside it. ``signoff run`` starts its
+runs in the order of the rows, and with eight at once the last two trim samples waited for the
+whole-circuit decks to stop and then ran alone on an idle machine for their last 25 minutes.
+``make check`` now gives ``signoff run`` twelve runs at once and the trim bench 120 minutes, so
+that every trim run starts within the first minutes; that was not run whole on a clean clone.
