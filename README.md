@@ -398,6 +398,11 @@ it, 8 cores, nothing else on the machine), `signoff run` at its default of 8 run
 | fault trim_series_cap_unreset: trim_carry | tt | 379 | 379 |
 | unit tests, the layout and the fault builds | | | 594 |
 
+Per modulator clock, the shim's dc run at tt took 5,061 CPU-s for the 156.5 clocks of its
+ramp, reset and record, 32.3 CPU-s a clock with every core busy; in a run with four other
+ngspice runs beside it (commit c70466d) the same deck took 20.6 CPU-s a clock. The aim is 15 at
+ss_cold (`signoff/pending`, cpu_per_clock).
+
 The whole run exited with status 0 after 6,554 s of wall time (109 minutes, over the aim of
 75) and 43,595 CPU-s of simulator processes (12.1 CPU-hours). Both configurations ended SIGNOFF
 OPEN, 98 pytest and 306 tcltest cases passed, and the three planted faults of
