@@ -34,11 +34,7 @@ proc loop::run {image params out args} {
     if {![regexp {model: wrote ([0-9]+) codes} $message -> count]} {
         measure::fail "the model did not say how many codes it wrote: $message"
     }
-    if {[catch {open $out r} f]} {
-        measure::fail "the model wrote no $out"
-    }
-    set codes [split [string trim [read $f]] \n]
-    close $f
+    set codes [split [string trim [measure::read_text $out]] \n]
     if {[llength $codes] != $count} {
         measure::fail "$out holds [llength $codes] codes, the model said $count"
     }
@@ -71,11 +67,7 @@ proc loop::write_codes {path codes} {
 # the testbench's +record= file: code, integrator at the end of phase S and at the end of
 # phase I of each clock, as lists under codes, phase_s and phase_i
 proc loop::read_record {path count} {
-    if {[catch {open $path r} f]} {
-        measure::fail "the model wrote no record $path"
-    }
-    set lines [split [string trim [read $f]] \n]
-    close $f
+    set lines [split [string trim [measure::read_text $path]] \n]
     if {[llength $lines] != $count} {
         measure::fail "$path holds [llength $lines] clocks, $count were run"
     }
