@@ -7,8 +7,9 @@ CORNER ?= tt
 # benches run through the Newton-limiting shim, at typical (README, "Simulator aid")
 SHIM_BENCHES ?= dc sine quantizer
 LIMSHIM := build/limshim/limshim.osdi
-# the dc deck at the other locked corners, and the benches run at the crossed corners
-SHIM_CORNERS ?= ss_hot ss_cold ff_cold
+# the dc deck at the other locked corners and at the crossings of fast devices at 85 C, and the
+# benches run at the crossed corners
+SHIM_CORNERS ?= ss_hot ss_cold ff_cold ff_hot_lv ff_hot_hv
 CROSSED_BENCHES ?= stability settle clockgen swing quantizer trim
 CROSSED_CORNERS ?= $(shell $(TCLSH) sim/limshim/rundeck.tcl --crossed)
 CROSSED_JOBS ?= 6
@@ -77,7 +78,7 @@ limshim: $(LIMSHIM) $(EXTRACTED)
 	for bench in $(SHIM_BENCHES); do cat build/limshim/$$bench.log; done; \
 	exit $$status
 
-# the dc deck at the other locked corners, one process each, all of them run even if one fails
+# the dc deck at SHIM_CORNERS, one process each, all of them run even if one fails
 limshim-corners: $(LIMSHIM) $(EXTRACTED)
 	@status=0; pids=""; \
 	for corner in $(SHIM_CORNERS); do \

@@ -1,5 +1,5 @@
 dc accuracy and start-up of the whole modulator, +0.3 V differential input
-.param tclk=312.5n tramp=2u tfirst={8.5*tclk} trel={11.5*tclk + 20n} nrecord=144
+.param tclk=312.5n tramp=2u tfirst={8.5*tclk} trel={11.5*tclk + 20n} nrecord=160
 .param tstop={trel + (nrecord + 1)*tclk}
 .option klu
 

@@ -7,6 +7,9 @@ namespace eval dc {
     variable ideal 0.3
     variable settle_clocks 16
     variable window_clocks 128
+    # dc_accuracy_windows holds every window that starts from the window start to this many
+    # clocks later: the mean of one window can land on a grid point at the limit by chance
+    variable window_span 16
     variable code_delay 50e-9
     variable before_end 1e-9
     variable startup_window 16
@@ -111,6 +114,7 @@ proc dc::figures {data vdig} {
     variable ideal
     variable settle_clocks
     variable window_clocks
+    variable window_span
     variable code_delay
     variable before_end
     variable startup_window
@@ -129,7 +133,7 @@ proc dc::figures {data vdig} {
         if {$edge <= $release} continue
         set edge
     }]
-    set needed [expr {$settle_clocks + $window_clocks}]
+    set needed [expr {$settle_clocks + $window_span + $window_clocks}]
     if {[llength $edges] < $needed || [lindex $edges $needed-1] + $code_delay > [lindex $t end]} {
         measure::fail "the record holds [llength $edges] clocks after reset release, $needed are needed"
     }
@@ -149,6 +153,11 @@ proc dc::figures {data vdig} {
     measure::say window_start_clock $start %d
     measure::say error_pct_fs [measure::dc_error_pct_fs $window $ideal]
     measure::say mean_mv [expr {[measure::mean $window] * 1e3}]
+    set errors [measure::window_errors_pct_fs $levels $ideal $start \
+        [expr {max($start, $settle_clocks + $window_span)}] $window_clocks]
+    lassign [measure::worst_window $errors] worst_start worst_error
+    measure::say error_window_max_pct_fs $worst_error
+    measure::say error_window_max_start_clock $worst_start %d
 
     # role rotation over every clock
     set roles [lmap k {0 1 2} {

@@ -18,7 +18,7 @@ xpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.13u
 xms vcmi vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xmd vcmi vcmi 0 0 sg13_lv_nmos w=2.5u l=2u
 xns vbnc vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xnd vbnc vbnc 0 0 sg13_lv_nmos w=0.75u l=4u
+xnd vbnc vbnc 0 0 sg13_lv_nmos w=1u l=4u
 
 * phase I held
 vphs phs 0 0

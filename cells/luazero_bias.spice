@@ -19,5 +19,5 @@ xmc vcmi vss cap_cmim w=45u l=45u $ 3 pf holds the top plate kicks to a few mV
 
 * nmos cascode gate
 xns vbnc vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ about 2.3 uA
-xnd vbnc vbnc vss vss sg13_lv_nmos w=0.75u l=4u $ 0.48 v, loads keep 0.15 v
+xnd vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u $ 0.44 v at tt: cascode sources at 0.17 v, so the loads keep their vdsat and the cascodes 0.17 v for the swing of o1
 .ends

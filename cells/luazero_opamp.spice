@@ -14,10 +14,13 @@ xinn3 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
 xinn4 an inn tail tail sg13_lv_pmos w=10u l=1u ng=2
 
 * cascodes
-xcpp o1p vss ap ap sg13_lv_pmos w=10u l=1u ng=2 $ vsg puts the input pair drains near 0.55 v
-xcpn o1n vss an an sg13_lv_pmos w=10u l=1u ng=2 $ vsg puts the input pair drains near 0.55 v
-xcnp o1p vbnc xp vss sg13_lv_nmos w=16u l=1u ng=2 $ low vdsat, long l for gain
-xcnn o1n vbnc xn vss sg13_lv_nmos w=16u l=1u ng=2 $ low vdsat, long l for gain
+* The stack from the tail (vcmi plus the pair's vsg, 0.61 v at ff 85 c and 1.08 v) to vss
+* holds four devices: the pmos cascodes take a short channel, whose low vsg leaves the input
+* pair its vdsat at ff 85 c, and the nmos cascodes a wide one for a low vdsat.
+xcpp o1p vss ap ap sg13_lv_pmos w=10u l=0.5u ng=2 $ vsg puts the input pair drains near 0.50 v, 0.17 v across the pair at ff 85 c
+xcpn o1n vss an an sg13_lv_pmos w=10u l=0.5u ng=2 $ vsg puts the input pair drains near 0.50 v, 0.17 v across the pair at ff 85 c
+xcnp o1p vbnc xp vss sg13_lv_nmos w=32u l=1u ng=4 $ vdsat 0.12 v at tt, long l for gain
+xcnn o1n vbnc xn vss sg13_lv_nmos w=32u l=1u ng=4 $ vdsat 0.12 v at tt, long l for gain
 
 * first stage loads
 * Each side sinks through one device gated by each output, so the pair is a diode

@@ -352,10 +352,63 @@ At that crossed corner the stability bench read a phase-I loop gain of 40 dB and
 an open-loop gain of 49 dB at mid-scale, against 57 dB and 66 dB at the worst locked corner
 (``make crossed``, schematic, cells of ea6b22d). The fast loads need less gate voltage when hot,
 so the first-stage outputs sit at 0.28 V, while vbnc holds the NMOS cascode sources at 0.18 V;
-the cascodes have 0.10 V across them and leave saturation. No row misses there. It is not
-mended yet: a cascode bias that follows the loads' gate voltage belongs with the full-scale gain
-mend above, and ``crossed_ff_hot_lv_gain`` stands in ``signoff/pending``
-(``doc/crossed_corners.rst``).
+the cascodes have 0.10 V across them and leave saturation. The dc deck was not run there then;
+the next section has it and the mend.
+
+DC accuracy on the limit with fast devices at 85 C
+--------------------------------------------------
+
+A later review ran the whole modulator at ff, 85 C and 1.32 V with bcs passives, a crossing
+that the crossed set did not hold, and found 12 of the 128-clock windows that start from the
+16th to the 32nd clock after reset release 0.615 and 0.729 % FS off, with the project's window
+from the 16th clock on the limit by chance. The dc deck now prints the worst of those 17
+windows (row ``dc_accuracy_windows``), and ``sim/crossed_corners.toml`` holds that corner as
+ff_hot_hv. On the opamp of 557cb4c the deck through the shim, with its 500 ohm sources, read
+every window at 297.0 mV, 0.50 % FS, at ff_hot_lv and ff_hot_hv alike, and the model's
+agreement at ff_hot_hv at 0.229 % FS against at most 0.2 (scratch copy, opamp extracted). The
+review's case drove the inputs through 1 kohm a side.
+
+The stability bench's operating point (extracted opamp) shows the whole first stage short of
+room at 85 C with fast devices: the tail sits at vcmi plus the pair's vsg, 0.61 V at 1.08 V
+and 0.64 V at 1.32 V against 0.75 V at tt, and below it the input pair had 0.12 and 0.13 V
+(vdsat 0.16 and 0.17 V), the PMOS cascodes 0.21 and 0.22 V (0.23 and 0.24 V), the NMOS cascodes
+0.10 V (0.16 and 0.17 V) and the loads 0.18 and 0.20 V (0.18 and 0.19 V). The first-stage
+outputs, set by the loads' gate voltage, sit at 0.28 and 0.30 V, less than the two NMOS
+vdsats together, so no cascode bias saturates both NMOS devices there. The phase-I loop gain
+was 40.4 and 38.8 dB.
+
+Attempts (stability, swing and opamp_ac benches through the shim on schematic variants in
+scratch copies, six corners each; gains are the stability bench's phase-I loop gain):
+
+- A vbnc that follows the loads: a diode-connected replica of the loads under a wide replica
+  of the cascodes (2.8 and 32 um, 1 um long). The NMOS cascodes keep 0.19 and 0.20 V at ff,
+  85 C, but the loads fall to 0.10 and 0.11 V, and the loop gain there rises only to 43.6 and
+  42.9 dB. The stack's offset from the loads' gate voltage grows with temperature, so smaller
+  ones (a 12 or 16 um replica, or a 1 um load replica under 64 um) that leave the loads more
+  room at 85 C take the cascodes to 0.08 to 0.10 V at ss_cold and the full-scale gain at
+  ff_cold from 97 % to 58 to 77 %.
+- A self-cascode vbnc (a triode device under a cascode replica): the cascode sources stay
+  at 0.14 to 0.17 V at every corner, 47.5 and 46.8 dB at ff, 85 C, with the cascodes at 0.13 V
+  there, but the full-scale gain at ff_cold falls to 87.6 %.
+- A tail 0.26 um long, against the tail current that rises to 43 uA at ff, 85 C and 1.32 V
+  (19 to 44 uA over the six corners): the mirror from the 0.13 um vbp diode then gives 26 to
+  100 uA, and the loop gain at ss_cold falls to 41 to 44 dB.
+- PMOS cascodes 20 or 30 um wide: the input pair gets its room, but the wider devices on o1
+  cost 4 to 9 degrees of phase margin.
+
+The mend keeps vbnc a fixed diode (1 um by 4 um, vbnc 0.44 V at tt), gives the PMOS cascodes
+a 0.5 um channel, whose lower vsg takes the pair's drains from 0.55 to 0.50 V at tt, and the
+NMOS cascodes twice the width (32 um). On the extracted opamp the
+input pair then has 0.17 and 0.18 V at ff, 85 C (vdsat 0.16 and 0.17 V) and the phase-I loop
+gain is 46.7 and 45.8 dB, while the NMOS cascodes stay at 0.09 V: at those two corners no
+fixed or following vbnc saturates them without taking the loads or the full-scale gain at the
+cold corners out of their range, and the loads keep their room instead. The dc deck through the
+shim reads a worst window of 0.385 % FS at ff_hot_lv and 0.500 % FS, on the limit, at
+ff_hot_hv, whose first window reads 0.385; the loop model, run from the same block runs for
+4000 clocks, puts the converter's error there at -0.32 % FS, all of it from the opamp's gain (a
+tenfold gain leaves -0.03 %). The locked corners keep their rows: the worst window reads 0.156
+to 0.188 % FS, the opamp's open-loop gain 66.7 dB at ss_hot, where it read 65.8, and the phase
+margins rise by 1 to 4 degrees. The figures are in the README and ``doc/crossed_corners.rst``.
 
 Opamp phase margin short at ff_cold into the plan's load
 --------------------------------------------------------

@@ -251,13 +251,13 @@ x0, x1 = place(row, [
     (N, "xvp1", 0.3, 0.13, 1, "ap2", "phi", "vcm"),       # switches at the ends, away from the matched devices
     (N, "xfp1", 0.3, 0.13, 1, "ap2", "phs", "senp"),
     (N, "xdp", 15.5, 0.5, 4, "outp", "o1p", "vss"),
-    (N, "xcnp", 16, 1, 2, "o1p", "vbnc", "xp"),
+    (N, "xcnp", 32, 1, 4, "o1p", "vbnc", "xp"),
     (N, "xlpp", 4, 1, 1, "xp", "o1p", "vss"),           # the four loads side by side at the centre
     (N, "xlpn", 4, 1, 1, "xp", "o1n", "vss"),
     (N, "xro1", 2, 0.13, 1, "o1p", "rst", "o1n"),       # on the axis, it joins the two sides
     (N, "xlnp", 4, 1, 1, "xn", "o1p", "vss"),
     (N, "xlnn", 4, 1, 1, "xn", "o1n", "vss"),
-    (N, "xcnn", 16, 1, 2, "o1n", "vbnc", "xn"),
+    (N, "xcnn", 32, 1, 4, "o1n", "vbnc", "xn"),
     (N, "xdn", 15.5, 0.5, 4, "outn", "o1n", "vss"),
     (N, "xfn1", 0.3, 0.13, 1, "an2", "phs", "senn"),
     (N, "xvn1", 0.3, 0.13, 1, "an2", "phi", "vcm"),
@@ -280,9 +280,9 @@ def pair_unit(name):
 row = Row("pair_low", channel_top(rows[-1], nets_in(rows[-1])) + 3.2)
 t0, t1 = place(row, [dummy, pair_unit("a_p"), pair_unit("b_n"), pair_unit("c_n"), pair_unit("d_p"), dummy])
 tap(row, t0, t1, "tail", True)
-ap0, ap1 = place(row, [(P, "xcpp", 10, 1, 2, "o1p", "vss", "ap")], t0 - 3.4 - 0.5 - 5.0)
+ap0, ap1 = place(row, [(P, "xcpp", 10, 0.5, 2, "o1p", "vss", "ap")], t0 - 3.4 - 0.5 - 5.0)
 tap(row, ap0, ap1, "ap", True)
-an0, an1 = place(row, [(P, "xcpn", 10, 1, 2, "o1n", "vss", "an")], t1 + 3.4 + 0.5 + 5.0, mirror=True)
+an0, an1 = place(row, [(P, "xcpn", 10, 0.5, 2, "o1n", "vss", "an")], t1 + 3.4 + 0.5 + 5.0, mirror=True)
 tap(row, an0, an1, "an", True)
 well(ap0 - 0.3, row.y - 1.9, ap1 + 0.5, row.top)
 well(an0 - 0.3, row.y - 1.9, an1 + 0.5, row.top)

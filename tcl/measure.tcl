@@ -400,6 +400,44 @@ proc measure::dc_error_pct_fs {levels ideal} {
     return [expr {abs([mean $levels] - $ideal) / $full_scale * 100}]
 }
 
+# dc error of each window of length clocks that starts at a clock from first to last, as a
+# list of {start error} pairs in start order
+proc measure::window_errors_pct_fs {levels ideal first last length} {
+    vector $levels levels
+    foreach {name value} [list first $first last $last] {
+        if {![string is entier -strict $value] || $value < 0} {
+            fail "$name must be an integer of at least 0, got \"$value\""
+        }
+    }
+    if {$last < $first} {
+        fail "the last window start $last lies before the first, $first"
+    }
+    set result {}
+    for {set start $first} {$start <= $last} {incr start} {
+        lappend result [list $start [dc_error_pct_fs [window $levels $start $length] $ideal]]
+    }
+    return $result
+}
+
+# the {start error} pair with the largest error; the earliest start among equal errors
+proc measure::worst_window {pairs} {
+    if {[catch {llength $pairs} count] || $count == 0} {
+        fail "no windows to choose from"
+    }
+    set worst {}
+    foreach pair $pairs {
+        if {[catch {llength $pair} length] || $length != 2} {
+            fail "window \"$pair\" is not a start and an error"
+        }
+        lassign $pair start error
+        number $error "error of the window at $start"
+        if {$worst eq "" || $error > [lindex $worst 1]} {
+            set worst $pair
+        }
+    }
+    return $worst
+}
+
 # first clock from which every window of window clocks has its mean within tolerance of
 # target and holds two different levels; the number of clocks + 1 when the last one does not
 proc measure::startup_clocks {levels target tolerance window} {

@@ -46,7 +46,8 @@ proc record_folder {name args} {
     return [list $folder $loop]
 }
 
-set names {startup_clocks window_start_clock error_pct_fs mean_mv rotation_errors conversion_ns
+set names {startup_clocks window_start_clock error_pct_fs mean_mv error_window_max_pct_fs
+    error_window_max_start_clock rotation_errors conversion_ns
     residue_gain residue_min_mv residue_max_mv residue_span_mv state_max_mv out_cm_min_v out_cm_max_v
     out_high_v out_low_v}
 
@@ -111,16 +112,16 @@ test post-8 {output common mode that follows the state, read at both phase ends}
     list $failed [near [dict get $figures out_cm_min_v] $low 1e-6] [near [dict get $figures out_cm_max_v] $high 1e-6]
 } -result {0 1 1}
 
-test post-9 {a start held off for 30 clocks prints start-up near 30, then fails the window} -body {
-    lassign [run_post [lindex [record_folder late -hold 30] 0] 1.2] failed figures output
-    list $failed [dict keys $figures] [near [dict get $figures startup_clocks] 30 3] \
-        [regexp {dc_post: a window from clock (2[7-9]|3[0-3]) leaves 1[01][0-9] clocks, 128 are needed} $output]
+test post-9 {a start held off for 40 clocks prints start-up near 40, then fails the window} -body {
+    lassign [run_post [lindex [record_folder late -hold 40] 0] 1.2] failed figures output
+    list $failed [dict keys $figures] [near [dict get $figures startup_clocks] 40 3] \
+        [regexp {dc_post: a window from clock (3[7-9]|4[0-3]) leaves 1[12][0-9] clocks, 128 are needed} $output]
 } -result {1 startup_clocks 1 1}
 
 test post-10 {a loop stuck on code 11 fails start-up} -body {
     lassign [run_post [lindex [record_folder stuck -stuck 11] 0] 1.2] failed figures
     list $failed $figures
-} -result {1 {startup_clocks 145}}
+} -result {1 {startup_clocks 161}}
 
 test post-11 {one clock with a bad role state counts once} -body {
     lassign [run_post [lindex [record_folder role -bad_role 40] 0] 1.2] failed figures
@@ -165,9 +166,49 @@ test post-21 {phi falling a whole time step after phs rises fails} -body {
     list $failed [string match "*no phase I ends between phase S 59 and phase S 60*" $output]
 } -result {1 1}
 
+# the worst 128-clock window that starts from the first window's clock to clock 32, computed
+# from the loop's own codes
+proc worst_window {loop first} {
+    set worst {}
+    for {set start $first} {$start <= max($first, 32)} {incr start} {
+        set levels [lmap code [lrange [dict get $loop codes] $start [expr {$start + 127}]] {level $code}]
+        set error [expr {abs([tcl::mathop::+ {*}$levels] / 128.0 - 0.3) / 0.6 * 100}]
+        if {$worst eq "" || $error > [lindex $worst 1]} {
+            set worst [list $start $error]
+        }
+    }
+    return $worst
+}
+
+test post-22 {the worst window from clock 16 to 32 of the ideal loop, against its codes} -body {
+    lassign [worst_window $ideal_loop 16] start error
+    dict with ideal_figures {}
+    list [expr {$error_window_max_start_clock == $start}] [near $error_window_max_pct_fs $error 1e-4] \
+        [expr {$error_window_max_pct_fs >= $error_pct_fs}] [expr {$start >= 16 && $start <= 32}]
+} -result {1 1 1 1}
+
+test post-23 {with an offset of 1.8 mV a later window reads one step more than the first} -body {
+    # the windows from clock 16 read 0.302 % FS but for the one from clock 25, 0.417
+    lassign [record_folder offset_windows -x 0.3018] folder loop
+    lassign [run_post $folder 1.2] failed figures
+    lassign [worst_window $loop 16] start error
+    list $failed [expr {[dict get $figures error_window_max_start_clock] == $start}] \
+        [near [dict get $figures error_window_max_pct_fs] $error 1e-4] \
+        [format %.3f [dict get $figures error_pct_fs]] [format %.3f [dict get $figures error_window_max_pct_fs]]
+} -result {0 1 1 0.302 0.417}
+
+test post-24 {a start held off for 20 clocks: the windows start from start-up} -body {
+    lassign [record_folder late20 -hold 20] folder loop
+    lassign [run_post $folder 1.2] failed figures
+    set first [dict get $figures window_start_clock]
+    lassign [worst_window $loop $first] start error
+    list $failed [expr {$first > 16}] [expr {[dict get $figures error_window_max_start_clock] == $start}] \
+        [expr {$start >= $first}] [near [dict get $figures error_window_max_pct_fs] $error 1e-4]
+} -result {0 1 1 1 1}
+
 test post-14 {a record cut short fails} -body {
     lassign [run_post [lindex [record_folder short -last 120] 0] 1.2] failed figures output
-    list $failed [string match "*the record holds 121 clocks after reset release, 144 are needed*" $output]
+    list $failed [string match "*the record holds 121 clocks after reset release, 160 are needed*" $output]
 } -result {1 1}
 
 test post-15 {logic that swings half the supply fails as unknown levels} -body {

@@ -46,7 +46,7 @@ proc loop_record {count options} {
 # synthetic dc.txt
 
 # Clock edge j lies at (j + 2) T and reset is released 20 ns into phase S -1, so the record
-# holds the 145 clocks of the real deck. Each signal is linear between the time points below
+# holds the 161 clocks of the real deck. Each signal is linear between the time points below
 # (ns after the edge). phs rises at 1.25 ns and falls at 156.5 ns, phi rises at 158 ns and
 # falls at 312.25 ns, and done rises at 11.75 ns (20.5 ns when slow). The integrator moves
 # from 21 to 40 ns in phase S and from 158.25 to 218.25 ns in phase I, and the code latches
@@ -55,8 +55,8 @@ proc loop_record {count options} {
 # phs has risen.
 proc write_record {path args} {
     set options [dict merge {-x 0.3 -k 1.0 -hold 0 -hold_code 0 -stuck {} -no_done {} -slow_done {}
-        -bad_role {} -w_shift 0.0 -cm_slope 0.0 -vdig 1.2 -last 144 -tie_edge {} -overlap_edge {}} $args]
-    set loop [loop_record 146 $options]
+        -bad_role {} -w_shift 0.0 -cm_slope 0.0 -vdig 1.2 -last 160 -tie_edge {} -overlap_edge {}} $args]
+    set loop [loop_record 162 $options]
     set vdig [dict get $options -vdig]
     set period 312.5e-9
     set points {0 0.5 1 1.5 2 2.5 11.5 12 20 21 40 156.25 156.75 157.75 158.25 158.75 218.25 312}

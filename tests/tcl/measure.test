@@ -254,6 +254,51 @@ test window-1 {a window that runs past the record fails} -body {
     measure::window [lrepeat 144 0.3] 17 128
 } -returnCodes error -result {a window from clock 17 leaves 127 clocks, 128 are needed}
 
+test windows-1 {each window's error, in start order, against a known answer} -body {
+    # 128 levels at 0.3 V, then one 76.8 mV higher: the window from clock 1 reads 0.6 mV,
+    # 0.1 % FS, above the ideal, the one from clock 0 nothing
+    set levels [concat [lrepeat 128 0.3] 0.3768]
+    lmap pair [measure::window_errors_pct_fs $levels 0.3 0 1 128] {
+        list [lindex $pair 0] [format %.4f [lindex $pair 1]]
+    }
+} -result {{0 0.0000} {1 0.1000}}
+
+test windows-2 {a low level reads as an error of the same size} -body {
+    set levels [concat [lrepeat 128 0.3] 0.2232]
+    format %.4f [lindex [measure::window_errors_pct_fs $levels 0.3 0 1 128] 1 1]
+} -result 0.1000
+
+test windows-3 {one window when the first and last start are the same} -body {
+    llength [measure::window_errors_pct_fs [lrepeat 130 0.3] 0.3 2 2 128]
+} -result 1
+
+test windows-4 {a last window that runs past the record fails} -body {
+    measure::window_errors_pct_fs [lrepeat 144 0.3] 0.3 16 32 128
+} -returnCodes error -result {a window from clock 17 leaves 127 clocks, 128 are needed}
+
+test windows-5 {a last start before the first, or a start that is not a count, fails} -body {
+    list [catch {measure::window_errors_pct_fs [lrepeat 160 0.3] 0.3 32 16 128} a] $a \
+        [catch {measure::window_errors_pct_fs [lrepeat 160 0.3] 0.3 x 16 128} b] $b \
+        [catch {measure::window_errors_pct_fs [lrepeat 160 0.3] 0.3 16 -1 128} c] $c
+} -result {1 {the last window start 16 lies before the first, 32} 1 {first must be an integer of at least 0, got "x"} 1 {last must be an integer of at least 0, got "-1"}}
+
+test windows-6 {garbled levels fail} -body {
+    measure::window_errors_pct_fs {0.3 abc 0.3} 0.3 0 0 3
+} -returnCodes error -result {levels[1] is not a finite number: "abc"}
+
+test worst-1 {the largest error is picked, whichever order the windows come in} -body {
+    list [measure::worst_window {{16 0.1} {17 0.3} {18 0.2}}] [measure::worst_window {{16 0.3} {17 0.1} {18 0.2}}]
+} -result {{17 0.3} {16 0.3}}
+
+test worst-2 {the earliest of equal errors is picked} -body {
+    measure::worst_window {{16 0.2} {17 0.3} {18 0.3}}
+} -result {17 0.3}
+
+test worst-3 {no windows, a pair that is not two values, or an error that is not a number fail} -body {
+    list [catch {measure::worst_window {}} a] $a [catch {measure::worst_window {{16 0.1} {17}}} b] $b \
+        [catch {measure::worst_window {{16 0.1} {17 NaN}}} c] $c
+} -result {1 {no windows to choose from} 1 {window "17" is not a start and an error} 1 {error of the window at 17 must be a finite number, got "NaN"}}
+
 # residue feedback
 
 test gain-1 {the fit reads k = 0.95 and k = 1.04 back within 0.01} -body {

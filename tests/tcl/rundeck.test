@@ -274,6 +274,7 @@ test crossed-1 {the crossed corners as the specification's ranges allow} -body {
     join $out \n
 } -result {name ss_cold_hv process ss vdd 1.32 temp -40 res wcs cap wcs hbt wcs params {vdig 1.32}
 name ff_hot_lv process ff vdd 1.08 temp 85 res bcs cap bcs hbt bcs params {vdig 1.08}
+name ff_hot_hv process ff vdd 1.32 temp 85 res bcs cap bcs hbt bcs params {vdig 1.32}
 name sf_typ process sf vdd 1.2 temp 27 res typ cap typ hbt typ params {vdig 1.2}
 name fs_typ process fs vdd 1.2 temp 27 res typ cap typ hbt typ params {vdig 1.2}
 name ss_bcs process ss vdd 1.08 temp 85 res bcs cap bcs hbt bcs params {vdig 1.08}
@@ -312,7 +313,7 @@ test crossed-3 {every library section in a crossed corner's header is in the kit
         }
     }
     list $count $missing
-} -result {36 {}}
+} -result {42 {}}
 
 test crossed-4 {the section check sees a section that is not in the kit} -body {
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -323,7 +324,7 @@ set rundeck [file join $root sim limshim rundeck.tcl]
 
 test script-1 {the script lists the crossed corners} -body {
     exec [info nameofexecutable] $rundeck --crossed
-} -result "ss_cold_hv\nff_hot_lv\nsf_typ\nfs_typ\nss_bcs\nff_wcs"
+} -result "ss_cold_hv\nff_hot_lv\nff_hot_hv\nsf_typ\nfs_typ\nss_bcs\nff_wcs"
 
 test script-2 {a bench that is not in the configuration fails before any run} -body {
     list [catch {exec [info nameofexecutable] $rundeck swing_none sf_typ} out] $out
