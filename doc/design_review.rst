@@ -400,3 +400,9 @@ Findings of the review of the drawn opamp and the loop model
        FFT, the shim's runs and the unit tests start ahead of and beside signoff, and
        ``tcl/cpu_watch.tcl`` records the CPU of every run.
      - The wall time and per-run CPU of the clean-clone run in the README.
+   * - 37
+     - At ff, 85 C and 1.32 V the first stage lacked room; windows read up to 0.73 % FS
+       through 1 kohm sources.
+     - blocks dc_accuracy
+     - PMOS cascodes 0.5 um long, NMOS cascodes 32 um wide.
+     - Row ``dc_accuracy_windows``; crossing ff_hot_hv.

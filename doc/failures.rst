@@ -368,14 +368,14 @@ every window at 297.0 mV, 0.50 % FS, at ff_hot_lv and ff_hot_hv alike, and the m
 agreement at ff_hot_hv at 0.229 % FS against at most 0.2 (scratch copy, opamp extracted). The
 review's case drove the inputs through 1 kohm a side.
 
-The stability bench's operating point (extracted opamp) shows the whole first stage short of
-room at 85 C with fast devices: the tail sits at vcmi plus the pair's vsg, 0.61 V at 1.08 V
-and 0.64 V at 1.32 V against 0.75 V at tt, and below it the input pair had 0.12 and 0.13 V
-(vdsat 0.16 and 0.17 V), the PMOS cascodes 0.21 and 0.22 V (0.23 and 0.24 V), the NMOS cascodes
-0.10 V (0.16 and 0.17 V) and the loads 0.18 and 0.20 V (0.18 and 0.19 V). The first-stage
-outputs, set by the loads' gate voltage, sit at 0.28 and 0.30 V, less than the two NMOS
-vdsats together, so no cascode bias saturates both NMOS devices there. The phase-I loop gain
-was 40.4 and 38.8 dB.
+The stability bench's operating point (extracted opamp, each vdsat from the same point on the
+schematic) shows the whole first stage short of room at 85 C with fast devices: the tail sits at
+vcmi plus the pair's vsg, 0.61 V at 1.08 V and 0.64 V at 1.32 V against 0.75 V at tt, and below
+it the input pair had 0.12 and 0.13 V (vdsat 0.16 and 0.17 V), the PMOS cascodes 0.21 and 0.22 V
+(0.23 and 0.24 V), the NMOS cascodes 0.10 V (0.16 and 0.17 V) and the loads 0.18 and 0.20 V
+(0.18 and 0.19 V). The first-stage outputs, set by the loads' gate voltage, sit at 0.28 and 0.30
+V, less than the two NMOS vdsats together, so no cascode bias saturates both NMOS devices there.
+The phase-I loop gain was 40.4 and 38.8 dB.
 
 Attempts (stability, swing and opamp_ac benches through the shim on schematic variants in
 scratch copies, six corners each; gains are the stability bench's phase-I loop gain):
@@ -396,19 +396,20 @@ scratch copies, six corners each; gains are the stability bench's phase-I loop g
 - PMOS cascodes 20 or 30 um wide: the input pair gets its room, but the wider devices on o1
   cost 4 to 9 degrees of phase margin.
 
-The mend keeps vbnc a fixed diode (1 um by 4 um, vbnc 0.44 V at tt), gives the PMOS cascodes
-a 0.5 um channel, whose lower vsg takes the pair's drains from 0.55 to 0.50 V at tt, and the
-NMOS cascodes twice the width (32 um). On the extracted opamp the
-input pair then has 0.17 and 0.18 V at ff, 85 C (vdsat 0.16 and 0.17 V) and the phase-I loop
-gain is 46.7 and 45.8 dB, while the NMOS cascodes stay at 0.09 V: at those two corners no
-fixed or following vbnc saturates them without taking the loads or the full-scale gain at the
-cold corners out of their range, and the loads keep their room instead. The dc deck through the
-shim reads a worst window of 0.385 % FS at ff_hot_lv and 0.500 % FS, on the limit, at
-ff_hot_hv, whose first window reads 0.385; the loop model, run from the same block runs for
-4000 clocks, puts the converter's error there at -0.32 % FS, all of it from the opamp's gain (a
-tenfold gain leaves -0.03 %). The locked corners keep their rows: the worst window reads 0.156
-to 0.188 % FS, the opamp's open-loop gain 66.7 dB at ss_hot, where it read 65.8, and the phase
-margins rise by 1 to 4 degrees. The figures are in the README and ``doc/crossed_corners.rst``.
+The mend keeps vbnc a fixed diode (1 um by 4 um, vbnc 0.44 V at tt), gives the PMOS cascodes a
+0.5 um channel, whose lower vsg takes the pair's drains from 0.55 to 0.50 V at tt, and the NMOS
+cascodes twice the width (32 um). On the extracted opamp the input pair then has 0.17 and 0.18 V
+at ff, 85 C (vdsat 0.16 and 0.17 V) and the phase-I loop gain is 46.7 and 45.8 dB, while the
+NMOS cascodes stay at 0.09 V: at those two corners no fixed or following vbnc saturates them
+without taking the loads or the full-scale gain at the cold corners out of their range, and the
+loads keep their room instead. The dc deck through the shim reads a worst window of 0.385 % FS
+at ff_hot_lv and 0.500 % FS, on the limit, at ff_hot_hv, whose first window reads 0.385; the
+loop model, run from the same block runs for 4000 clocks, puts the converter's error there at
+-0.32 % FS, all of it from the opamp's gain (a tenfold gain leaves -0.03 %). With the review's 1
+kohm sources (a scratch variant of the deck) the worst window reads 0.385 % FS at both
+crossings. The locked corners keep their rows: the worst window reads 0.156 to 0.188 % FS, the
+opamp's open-loop gain 66.7 dB at ss_hot, where it read 65.8, and the phase margins rise by 1 to
+4 degrees. The figures are in the README and ``doc/crossed_corners.rst``.
 
 Opamp phase margin short at ff_cold into the plan's load
 --------------------------------------------------------

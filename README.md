@@ -33,16 +33,18 @@ quantizer decks stop with 'timestep too small' before their records end, at a po
 with any change of the netlist (`doc/failures.rst`). Those rows stand in `signoff/pending` with
 reasons that start with 'tool:', and the same decks run through the project's Newton-limiting
 shim (see "Simulator aid" below) stand in for them: `make check` holds dc, sine and quantizer
-at tt to their rows, and `make limshim-corners` runs dc at the other corners. The loop model
+at tt to their rows, and `make limshim-corners` runs dc at the other locked corners and at the
+crossings of fast devices at 85 C. The loop model
 (see "Loop model" below) takes its parameters from block runs at each corner and mismatch
 sample, with the opamp's noise frozen on the summing nodes, its gain against the output state
-and the comparator's capacitance on the converting pair, and meets the sndr row by half a
-decibel. Its per-sample SNDR misses the project row `sndr_worst_seed`, and at five mismatch
+and the comparator's capacitance on the converting pair, and meets the sndr row by 0.8 dB. Its per-sample SNDR misses the project row `sndr_worst_seed`, and at five mismatch
 samples the opamp's gain is reversed near the full-scale state, so the model bench fails there
 and `offset_in_trim_range` stands in `signoff/pending`. The model's residue gain sits 0.017
 below the transistors' at tt (project row `model_residue_gain`). The opamp's gain at the
-full-scale state (row `fullscale_gain`) and at ss_hot (row `dc_gain` of `signoff/opamp.toml`)
-and the calibration logic stand in `signoff/pending` too.
+full-scale state (row `fullscale_gain`) and the calibration logic stand in `signoff/pending`
+too. With fast devices at 85 C the opamp's first stage has the least room of any corner: its
+NMOS cascodes are out of saturation there (`crossed_ff_hot_lv_gain`), and at ff, 85 C and
+1.32 V the worst dc window reads 0.500 % FS, on the limit.
 
 Reset holds the clock generator in phase S. There the Cs bottom plates sample vcm with the
 bootstrapped switches off, the SAR array top plates and the comparator inputs sit on vcmi, the
@@ -52,73 +54,69 @@ capacitor plate and latch has a path to a defined level.
 ## Results
 
 The whole-circuit figures come from the dc deck through the Newton-limiting shim, outside
-signoff and not a sign-off, with the opamp extracted from its layout: `make limshim` at tt in
-the clean-clone run of commit 557cb4c, and `make limshim-corners` at the other corners in a
-scratch copy of 557cb4c. The schematic figures beside them come from the same deck with the
-opamp's layout key taken out, at tt on the cells of 557cb4c and at the other corners on the
-cells of commit ea6b22d (`make
-limshim-corners`, before the opamp was drawn and its compensation capacitors grown). Every one
-of those runs had no accepted time point clamped.
+signoff and not a sign-off, with the opamp extracted from its layout: `make limshim-corners` and
+`make limshim` on the cells and layout of commit 162f1d2 in scratch copies, at the four locked
+corners and at the two crossings of fast devices at 85 C (ff_hot_lv at 1.08 V, ff_hot_hv at
+1.32 V, bcs passives; `doc/crossed_corners.rst`). Every one of those runs had no accepted time
+point clamped. `make check` runs the same deck at tt in CI.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| dc_accuracy, +0.3 V in, extracted (% FS) | 0.156 | 0.156 | 0.042 | 0.042 | at most 0.5 |
-| dc_accuracy, schematic (% FS) | 0.042 | 0.156 | 0.042 | 0.156 | |
-| mean output, 128 clocks, extracted (mV) | 299.06 | 299.06 | 299.75 | 299.75 | 300 ideal |
-| startup, extracted (clocks) | 0 | 0 | 0 | 0 | at most 64 |
-| residue gain k, extracted | 0.9682 | 0.9811 | 0.9706 | 0.9617 | 0.93 to 1.05 (project row) |
-| residue gain k, schematic | 0.9719 | 0.9812 | 0.9786 | 0.9620 | |
-| residue span, extracted (mV) | 78.0 | 87.5 | 93.8 | 87.1 | at most 105 (project row) |
-| residue, lowest to highest, extracted (mV) | 8.1 to 86.1 | 0.6 to 88.2 | -3.5 to 90.3 | -0.1 to 87.0 | one LSB is 88 |
-| rotation errors, extracted | 0 | 0 | 0 | 0 | 0 (project row) |
-| longest SAR conversion, extracted (ns) | 13.0 | 20.0 | 18.0 | 9.0 | at most 40 (project row) |
-| largest integrator state, extracted (mV) | 457 | 447 | 451 | 454 |  |
-| output common mode while converting, extracted (V) | 0.596 to 0.603 | 0.597 to 0.604 | 0.633 to 0.650 | 0.596 to 0.604 | |
-| output common mode while converting, schematic (V) | 0.599 to 0.603 | 0.599 to 0.602 | 0.640 to 0.651 | 0.600 to 0.603 | |
-| lowest / highest output, extracted (V) | 0.369 / 0.827 | 0.375 / 0.822 | 0.412 / 0.866 | 0.372 / 0.825 | |
-| differential output at reset release, extracted (mV) | 0.0 | 0.0 | 0.0 | 0.0 |  |
-| output common mode at reset release, extracted (V) | 0.6002 | 0.6001 | 0.6082 | 0.6006 |  |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_lv | ff_hot_hv | limit |
+|---|---|---|---|---|---|---|---|
+| dc_accuracy, +0.3 V in, window from clock 16 (% FS) | 0.156 | 0.156 | 0.042 | 0.156 | 0.271 | 0.385 | at most 0.5 |
+| worst of the 17 windows from clock 16 to 32 (% FS) | 0.188 | 0.156 | 0.156 | 0.156 | 0.385 | 0.500 | at most 0.5 (project row) |
+| clock at which the worst window starts | 20 | 24 | 25 | 25 | 21 | 21 | |
+| mean output, window from clock 16 (mV) | 299.06 | 299.06 | 299.75 | 299.06 | 298.38 | 297.69 | 300 ideal |
+| startup (clocks) | 0 | 0 | 0 | 0 | 0 | 0 | at most 64 |
+| residue gain k | 0.9682 | 0.9793 | 0.9756 | 0.9639 | 0.9662 | 0.9595 | 0.93 to 1.05 (project row) |
+| residue span (mV) | 78.3 | 87.6 | 96.5 | 67.2 | 85.7 | 88.3 | at most 105 (project row) |
+| residue, lowest to highest (mV) | 8.8 to 87.1 | 0.1 to 87.7 | -3.8 to 92.7 | 20.4 to 87.6 | 2.1 to 87.8 | 1.3 to 89.6 | one LSB is 88 |
+| rotation errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 (project row) |
+| longest SAR conversion (ns) | 13.0 | 20.0 | 18.0 | 9.0 | 14.0 | 10.4 | at most 40 (project row) |
+| largest integrator state (mV) | 458 | 449 | 454 | 441 | 453 | 454 |  |
+| output common mode while converting (V) | 0.596 to 0.603 | 0.597 to 0.604 | 0.633 to 0.648 | 0.596 to 0.604 | 0.581 to 0.588 | 0.581 to 0.590 | |
+| lowest / highest output (V) | 0.369 / 0.828 | 0.374 / 0.823 | 0.412 / 0.867 | 0.377 / 0.818 | 0.356 / 0.809 | 0.355 / 0.809 | |
+| differential output at reset release (mV) | 0.0 | 0.0 | 0.0 | 0.0 | -0.1 | 0.0 |  |
+| output common mode at reset release (V) | 0.6002 | 0.6002 | 0.6082 | 0.6006 | 0.5976 | 0.5973 |  |
 
-The mean output moves in steps of one code level over 128 clocks, so dc_accuracy takes the
-values 0.042 and 0.156 % FS here (one step is 0.11 % FS).
+The mean of one window moves in steps of one code level over 128 clocks, so dc_accuracy takes
+the values 0.042, 0.156, 0.271, 0.385 and 0.500 % FS here (one step is 0.115 % FS), and the
+17 windows from clock 16 to 32 spread over one or two steps. At ff_hot_hv the worst window
+lands on the limit. The loop model, with the parameters that the dc post extracted at that
+corner (noise off) and run for 4000 clocks in a scratch run, puts the converter's error there
+at -0.32 % FS (-0.31 at ff_hot_lv, -0.07 at tt), all of it from the opamp's finite gain: with
+ten times the gain it reads -0.03 % FS.
 
-The block figures come from `signoff run` in the clean-clone `.ci/run` of commit 557cb4c, as the
+The block figures come from `signoff run` in the clean-clone `.ci/run` of commit 162f1d2, as the
 benches printed them, with the opamp extracted in every bench that holds it. The schematic
-figures beside them come from the same benches with `--schematic`, on the same cells, in a
-scratch copy.
+phase margins beside them come from the same stability bench through the shim on the same cells
+in a scratch copy.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| phase_margin, extracted (deg) | 81.5 | 87.3 | 95.4 | 76.0 | at least 60 |
-| phase_margin, schematic (deg) | 83.7 | 89.5 | 97.4 | 78.2 | |
-| differential crossover, extracted (MHz) | 31.0 | 22.2 | 25.8 | 44.7 |  |
-| differential DC loop gain, extracted (dB) | 60.2 | 57.6 | 67.6 | 60.9 |  |
-| cm_phase_margin, extracted (deg) | 114.0 | 114.3 | 117.1 | 114.9 | at least 60 |
-| cm_phase_margin, schematic (deg) | 115.3 | 115.4 | 118.4 | 116.4 | |
-| common-mode DC loop gain, extracted (dB) | 10.2 | 10.7 | 10.8 | 9.5 |  |
-| settling to 0.1 % of 200 mV, extracted (ns) | 41.3 | 60.4 | 80.1 | 28.2 | at most 120 |
-| settling to 0.1 % of 200 mV, schematic (ns) | 39.7 | 58.0 | 77.9 | 27.1 | |
-| settle bench step, extracted (mV) | 200.19 | 199.90 | 200.09 | 200.54 |  |
-| tracking error on the arrays, extracted (mV) | 0.0027 | 0.0191 | 0.3968 | 0.0013 |  |
+| phase_margin, extracted (deg) | 83.4 | 88.7 | 96.9 | 78.8 | at least 60 |
+| phase_margin, schematic (deg) | 85.8 | 91.1 | 99.1 | 81.2 | |
+| differential crossover, extracted (MHz) | 31.0 | 22.3 | 25.4 | 44.8 |  |
+| differential DC loop gain, extracted (dB) | 60.2 | 58.1 | 67.1 | 60.8 |  |
+| cm_phase_margin, extracted (deg) | 114.4 | 114.7 | 117.5 | 115.3 | at least 60 |
+| common-mode DC loop gain, extracted (dB) | 10.3 | 10.8 | 10.8 | 9.6 |  |
+| settling to 0.1 % of 200 mV, extracted (ns) | 40.5 | 59.9 | 80.9 | 27.5 | at most 120 |
+| settle bench step, extracted (mV) | 200.19 | 199.90 | 200.08 | 200.53 |  |
+| tracking error on the arrays, extracted (mV) | 0.0027 | 0.0191 | 0.3924 | 0.0013 |  |
 | clock non-overlap gap (ns) | 0.589 | 0.880 | 0.714 | 0.399 | at least 0.3 (project row) |
 | early-phase lead (ns) | 0.546 | 0.843 | 0.760 | 0.369 | at least 0.3 (project row) |
-| trim step, smallest to largest, extracted (mV) | 0.291 to 0.317 | 0.261 to 0.350 | 0.232 to 0.350 | 0.289 to 0.332 | 0.2 to 0.5 |
-| code pairs of the smallest / largest step | 22-23 / 31-32 | 2-3 / 3-4 | 107-108 / 20-21 | 2-3 / 31-32 | |
-| trim step over five mismatch samples, extracted (mV) | 0.281 to 0.342 | | | | 0.2 to 0.5 |
+| trim step, smallest to largest, extracted (mV) | 0.290 to 0.317 | 0.261 to 0.350 | 0.228 to 0.351 | 0.289 to 0.332 | 0.2 to 0.5 |
+| code pairs of the smallest / largest step | 22-23 / 31-32 | 2-3 / 3-4 | 99-100 / 0-1 | 2-3 / 31-32 | |
+| trim step over five mismatch samples, extracted (mV) | 0.281 to 0.343 | | | | 0.2 to 0.5 |
+| opamp gain at mid-scale, extracted (dB) | 69.0 | 66.7 | 74.8 | 70.2 |  |
+| gain at the full-scale state, extracted (% of mid-scale) | 87.0 | 52.5 | 92.6 | 99.5 | at least 90 (project row, pending) |
 
-The trim bench on KLU, in the clean-clone run of commit c24710c, read the same smallest and
-largest steps at the same code pairs at every corner and over the samples as the rows above
-(0.2906 / 0.3168, 0.2611 / 0.3497, 0.2316 / 0.3503 and 0.2893 / 0.3316 mV at tt, ss_hot, ss_cold
-and ff_cold, 0.2814 to 0.3420 mV over the samples). The carry bench read 0.2918 mV at tt, at
-the pair 15-16.
-| opamp gain at mid-scale, extracted (dB) | 68.6 | 65.8 | 74.9 | 69.9 |  |
-| gain at the full-scale state, extracted (% of mid-scale) | 81.0 | 46.9 | 93.3 | 97.1 | at least 90 (project row, pending) |
+The carry bench read 0.2917 mV at tt, at the pair 15-16, in the same run.
 
 The sine deck through the shim at tt with the opamp extracted (`make limshim` in the
-clean-clone run of 557cb4c) reads a sinc3 tracking error of 0.099 % FS (limit 0.5) and 183 uW
+clean-clone run of 162f1d2) reads a sinc3 tracking error of 0.056 % FS (limit 0.5) and 183 uW
 of power (limit 300). The quantizer bench, which holds no opamp, converts every one of its 46
 levels to the right code through the shim at every locked corner, with its longest conversion
-at 12.9 ns at tt (`make limshim`, 557cb4c) and 20.0, 18.5 and
+at 12.9 ns at tt (`make limshim`, 162f1d2) and 20.0, 18.5 and
 8.8 ns at ss_hot, ss_cold and ff_cold (`make limshim-run` on the cells of afbb08f, whose SAR
 blocks are the final ones). Rows that are not listed were not measured. The crossed corners are
 in `doc/crossed_corners.rst`.
@@ -127,7 +125,9 @@ The residue is the integrator output where the arrays track it, 1 ns before phas
 against the level of the code that the following conversion gave. Its levels sit at the bottom
 of each code band, so a right SAR gives residues from 0 to one LSB (88 mV). The residue gain is
 the least-squares fit of k in w(end of S) - w(end of I before) = k (r[n] - r[n-1]). The dc
-window is the 128 clocks from the 16th clock after reset release.
+window is the 128 clocks from the 16th clock after reset release, and the project row
+`dc_accuracy_windows` holds the worst of the 17 windows that start from the 16th to the 32nd
+clock, for which the record holds 160 clocks.
 
 The stability bench gives every node 1 Tohm to ground and a first guess near the tt operating
 point, so each of its four operating points converges by gmin stepping at every corner, and its
@@ -174,36 +174,40 @@ so LVS drops them, but they are in the extracted netlist.
 
 The input pair and the capacitors are drawn as units, and the schematic lists every unit as an
 instance of its own, so each takes its own mismatch draw. Magic extracts every finger as a
-device of its own, so the extracted opamp has 92 MOSFETs (8 of them the pair's dummies) and 26
+device of its own, so the extracted opamp has 96 MOSFETs (8 of them the pair's dummies) and 26
 capacitors (8 dummies) where the schematic has 35 and 18.
 
 `signoff run signoff/opamp.toml` judges the drawn block alone: zero DRC errors, an LVS match
 of 53 devices and 18 ports, and the extracted netlist simulated at the four locked corners in
 `benches/opamp_ac.sp`, which drives the opamp open loop into 2.2 pF per side (the plan's
 phase-I load) with its biases made by the devices of `luazero_bias` at their own sizes. The
-phase margin there is read where the gain is 1/0.44, the phase-I feedback factor.
+phase margin there is read where the gain is 1/0.44, the phase-I feedback factor. The block
+ends SIGNOFF PASS in the clean-clone run of commit 162f1d2. The extracted
+figures come from `signoff run signoff/opamp.toml` in the clean-clone run of commit 162f1d2, the
+schematic ones from the same deck through the shim (`sim/limshim/rundeck.tcl`) on the same cells
+in a scratch copy.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| open-loop gain, extracted (dB) | 68.6 | 65.8 | 74.9 | 69.9 | at least 66 (pending at ss_hot) |
-| phase margin at 1/0.44, extracted (deg) | 74.6 | 79.6 | 78.4 | 67.1 | at least 60 |
-| same, schematic (deg) | 77.7 | 82.4 | 81.6 | 70.3 | |
-| unity-gain frequency, extracted (MHz) | 107.6 | 81.8 | 92.7 | 142.1 | |
-| same, schematic (MHz) | 120.1 | 91.7 | 105.1 | 156.6 | |
+| open-loop gain, extracted (dB) | 69.0 | 66.7 | 74.8 | 70.2 | at least 66 |
+| phase margin at 1/0.44, extracted (deg) | 77.1 | 81.2 | 80.3 | 70.9 | at least 60 |
+| same, schematic (deg) | 80.3 | 84.2 | 83.5 | 74.2 | |
+| unity-gain frequency, extracted (MHz) | 104.1 | 78.8 | 87.9 | 139.4 | |
+| same, schematic (MHz) | 115.8 | 87.9 | 98.8 | 153.5 | |
 
-The block measures 107.1 by 147.5 um (15,806 um2) and carries 628 fF of wiring capacitance,
-capacitance only (`signoff run` of `signoff/opamp.toml` in the clean-clone run of 557cb4c). The
+The block measures 112.5 by 147.5 um (16,590 um2) and carries 649 fF of wiring capacitance,
+capacitance only (`signoff run` of `signoff/opamp.toml` in the clean-clone run of 162f1d2). The
 extracted wiring on the sensitive nets:
 
 | net | wiring (fF) | net | wiring (fF) |
 |---|---|---|---|
-| o1p | 25.0 | o1n | 25.3 |
-| xp | 53.1 | xn | 47.9 |
-| ap | 24.0 | an | 26.9 |
-| inp | 26.7 | inn | 24.8 |
-| outp | 62.6 | outn | 58.1 |
-| senp | 50.1 | senn | 46.3 |
-| tail | 89.2 | cmc | 85.9 |
+| o1p | 27.1 | o1n | 27.2 |
+| xp | 55.2 | xn | 49.8 |
+| ap | 24.2 | an | 27.2 |
+| inp | 27.1 | inn | 25.1 |
+| outp | 63.6 | outn | 58.8 |
+| senp | 51.5 | senn | 47.6 |
+| tail | 91.5 | cmc | 88.1 |
 
 The opamp's schematic never carried estimated wire loads of its own. The estimates on the
 top level's long nets (`cw_*` in `cells/luazero.spice` and `benches/phase_i_load.inc`, 40 fF on
@@ -272,23 +276,31 @@ Hann window (tone in three bins, bins 0 and 1 left to the dc), because a rectang
 carries the shaped noise above the band into it (design review finding 25). The bins come from a
 mixed-radix FFT in Tcl (32000 = 2^8 5^3), 2.3 s a record where the direct sum took 15.6 s.
 
-Figures of the model bench in the clean-clone run of commit c24710c (`signoff run`, opamp
+Figures of the model bench in the clean-clone run of commit 162f1d2 (`signoff run`, opamp
 extracted, noise an estimate); a sample whose opamp gain is reversed gives no figure:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| SNDR, nominal, noise estimate included (dB) | 72.52 | 72.56 | 74.07 | 72.43 | at least 72 (78 stretch) |
-| SNDR, nominal, without the frozen noise (dB) | 78.29 | 77.68 | 77.73 | 77.87 | |
-| SNDR, nominal, noiseless (dB) | 82.69 | 80.90 | 80.93 | 79.27 | |
-| SNDR over the samples that run (dB) | 60.5 to 70.3 | 60.2 to 69.8 | 59.9 to 69.6 | 61.0 to 71.3 | at least 72 (project row, pending) |
-| same, without the frozen noise (dB) | 60.8 to 72.8 | 60.7 to 71.9 | 60.1 to 70.6 | 61.2 to 73.6 | |
-| frozen opamp noise, phase I / phase S, nominal (uV) | 139 / 273 | 142 / 272 | 108 / 196 | 130 / 253 | |
-| opamp noise density, nominal (nV/rtHz) | 18.7 | 22.7 | 17.3 | 14.7 | |
-| offset before trim over the samples that run (mV) | -1.38 to 2.01 | -1.38 to 1.79 | -1.40 to -0.59 | -1.38 to 2.23 | reported |
-| share of the trim range over the samples that run (%) | 1.1 to 10.5 | 0.1 to 9.4 | 3.2 to 7.5 | 2.4 to 11.7 | at most 100 (pending) |
-| opamp gain at mid-scale, nominal / samples that run (dB) | 68.6 / 54.5 to 67.7 | 65.8 / 54.5 to 65.2 | 74.9 / 52.7 to 54.1 | 69.9 / 53.8 to 69.0 | |
-| samples with a reversed gain | 4 | 4 | 2, 4 | 4 | |
+| SNDR, nominal, noise estimate included (dB) | 73.19 | 72.79 | 74.61 | 73.33 | at least 72 (78 stretch) |
+| SNDR, nominal, without the frozen noise (dB) | 78.69 | 77.66 | 77.66 | 77.48 | |
+| SNDR, nominal, noiseless (dB) | 82.55 | 80.78 | 80.58 | 79.29 | |
+| SNDR over the samples that run (dB) | 60.7 to 71.1 | 60.3 to 70.3 | 67.5 to 71.1 | 61.1 to 72.1 | at least 72 (project row, pending) |
+| same, without the frozen noise (dB) | 60.9 to 73.7 | 60.6 to 72.2 | 67.8 to 72.3 | 61.4 to 74.8 | |
+| frozen opamp noise, phase I / phase S, nominal (uV) | 132 / 255 | 134 / 254 | 101 / 183 | 123 / 238 | |
+| opamp noise density, nominal (nV/rtHz) | 18.5 | 22.4 | 17.2 | 14.6 | |
+| offset before trim over the samples that run (mV) | -7.44 to 0.92 | -7.31 to 0.81 | -7.31 to 1.22 | -7.57 to 1.05 | reported |
+| share of the trim range over the samples that run (%) | 1.0 to 39.5 | 0.9 to 38.8 | 0.6 to 38.8 | 0.9 to 40.1 | at most 100 (pending) |
+| opamp gain at mid-scale, nominal / samples that run (dB) | 69.0 / 59.9 to 80.2 | 66.7 / 59.5 to 74.0 | 74.8 / 59.8 to 78.6 | 70.2 / 59.6 to 84.8 | |
+| samples with a reversed gain | 4 | 4 | 3, 4 | 4 | |
 | model's residue gain k, nominal | 0.951 | 0.957 | 0.957 | 0.944 | |
+
+Sample 1 reads the largest offset at every corner, -7.3 to -7.6 mV before trim, 39 to 40 % of
+the trim range on its side. On the opamp before 162f1d2 no sample of the extracted opamp
+read beyond -1.40 or 2.23 mV (clean-clone run of c24710c). On the schematic opamp samples 1 and
+2 at tt read -3.49 and -0.96 mV now and -3.56 and -1.05 mV before (`signoff sim` with
+`--schematic`, scratch copies), so the schematic's draws give the same offsets on both opamps;
+the extracted netlist now holds 96 devices in place of 92, and why its sample 1 moved was not
+traced.
 
 The samples miss 72 dB mostly because the Cs groups are drawn as one capacitor each, and their
 mismatch leaves level errors of a few tenths of a millivolt in the feedback DAC that no loop
@@ -313,17 +325,18 @@ the tt record such models replay with 39 and 71 mV against 3.9 mV. The codes rep
 restarts (`replay_max_mv`) let differences pile up by about 1/(1 - k) and read less for the
 broken models than for the right one, so that figure is printed and holds no row.
 
-Post script run on the records of the dc deck through the shim at each corner (scratch copies
-of this change, model as described above):
+Post script run on the records of the dc deck through the shim at each corner (`make
+limshim-corners` and `make limshim` on the cells and layout of 162f1d2 in scratch copies; tt
+also in its clean-clone run):
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| agree_pct_fs (% FS) | 0 | 0 | 0 | 0 | at most 0.2 |
-| model_same_clocks | 10 | 10 | 3 | 7 | |
-| residue gain k, transistors | 0.9682 | 0.9811 | 0.9706 | 0.9617 | 0.93 to 1.05 |
-| residue gain k, model | 0.9507 | 0.9569 | 0.9566 | 0.9438 | |
-| model_k_error | 0.0175 | 0.0242 | 0.0140 | 0.0179 | at most 0.01 (pending) |
-| replay_step_max_mv (mV) | 3.90 | 3.97 | 4.96 | 5.08 | at most 6 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_lv | ff_hot_hv | limit |
+|---|---|---|---|---|---|---|---|
+| agree_pct_fs (% FS) | 0 | 0 | 0 | 0.115 | 0.115 | 0 | at most 0.2 |
+| model_same_clocks | 10 | 13 | 3 | 12 | 4 | 4 | |
+| residue gain k, transistors | 0.9682 | 0.9793 | 0.9756 | 0.9639 | 0.9662 | 0.9595 | 0.93 to 1.05 |
+| residue gain k, model | 0.9507 | 0.9569 | 0.9566 | 0.9440 | 0.9437 | 0.9431 | |
+| model_k_error | 0.0175 | 0.0224 | 0.0190 | 0.0199 | 0.0225 | 0.0164 | at most 0.01 (pending) |
+| replay_step_max_mv (mV) | 3.91 | 3.85 | 5.00 | 4.05 | 4.95 | 4.97 | at most 6 |
 
 ## Planted faults
 
@@ -364,8 +377,8 @@ cells flattened):
 | luazero_bias | 9 |
 
 Every bench that holds the opamp simulates its extracted netlist, in which each finger is a
-device of its own: 92 MOSFETs with the input pair's dummies, so the whole circuit simulates
-1,193. The SAR logic holds the kit's `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_1` and `sg13g2_dlhrq_1` cells
+device of its own: 96 MOSFETs with the input pair's dummies, so the whole circuit simulates
+1,197. The SAR logic holds the kit's `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_1` and `sg13g2_dlhrq_1` cells
 for its register, role ring and output latches, and four `sg13g2_dlygate4sd3_1` cells that time
 the comparator clock.
 
@@ -377,47 +390,42 @@ elapsed time, so the CPU figures here come from the operating system: `make chec
 every 2 s by the folder it runs in, and prints the sums by run at the end. The last 2 s of a
 run are lost, and the Tcl of a command bench (the model's spectra) is not counted.
 
-CPU of each run in the clean-clone `.ci/run` of commit c24710c (empty HOME, `../shared` beside
-it, 8 cores, nothing else on the machine), `signoff run` at its default of 8 runs at once:
+CPU of each run in the clean-clone `.ci/run` of commit 162f1d2 (empty HOME, `../shared` beside
+it, 8 cores, `signoff run` with 12 runs at once). For its first 28 minutes two scratch runs of
+the dc deck through the shim ran beside it on the same machine; `tcl/cpu_watch.tcl` listed
+them by their folders (`build/limshim/dc/ff_hot_lv` and `ff_hot_hv` of another checkout,
+6,551 CPU-s), and they are left out below.
 
 | run | corners and samples | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| shim: dc at tt (156 clocks) | tt | 5,061 | 5,061 |
-| shim: sine at tt | tt | 5,065 | 5,065 |
-| shim: quantizer at tt | tt | 1,163 | 1,163 |
-| trim (199 clocks, reltol 1e-4) | 4 corners, 5 samples at tt | 2,112 to 2,290 | 19,798 |
-| dc under signoff, to its stop or time-out | 4 corners | 25 to 3,187 | 5,061 |
-| sine under signoff, to its stop | tt | 1,897 | 1,897 |
-| quantizer under signoff, to its stop | 4 corners | 16 to 950 | 1,977 |
-| model, ngspice and Icarus only | 4 corners, nominal and 5 samples | 18 to 76 | 1,234 |
-| trim_carry (31 clocks) | tt | 355 | 355 |
-| settle | 4 corners | 101 to 115 | 445 |
-| stability, swing, clockgen | 4 corners each | 2 to 36 | 213 |
-| fault crossed_compensation: stability | 4 corners | 24 to 31 | 116 |
-| fault sampler_msb_group_short: model | 4 corners | 49 to 72 | 237 |
-| fault trim_series_cap_unreset: trim_carry | tt | 379 | 379 |
-| unit tests, the layout and the fault builds | | | 594 |
+| shim: dc at tt (160-clock record) | tt | 3,377 | 3,377 |
+| shim: sine at tt | tt | 2,957 | 2,957 |
+| shim: quantizer at tt | tt | 672 | 672 |
+| trim (199 clocks, reltol 1e-4) | 4 corners, 5 samples at tt | 1,285 to 1,367 | 11,876 |
+| dc under signoff, to its stop | 4 corners | 19 to 1,870 | 2,808 |
+| sine under signoff, to its stop | tt | 2,011 | 2,011 |
+| quantizer under signoff, to its stop | 4 corners | 8 to 616 | 1,365 |
+| model, ngspice and Icarus only | 4 corners, nominal and 5 samples | 13 to 44 | 786 |
+| trim_carry (31 clocks) | tt | 223 | 223 |
+| settle | 4 corners | 65 to 72 | 274 |
+| stability, swing, clockgen | 4 corners each | 2 to 25 | 158 |
+| fault crossed_compensation: stability | 4 corners | 13 to 27 | 77 |
+| fault sampler_msb_group_short: model | 4 corners | 26 to 33 | 119 |
+| fault trim_series_cap_unreset: trim_carry | tt | 181 | 181 |
+| unit tests, the layout and the fault builds | | | 277 |
 
-Per modulator clock, the shim's dc run at tt took 5,061 CPU-s for the 156.5 clocks of its
-ramp, reset and record, 32.3 CPU-s a clock with every core busy; in a run with four other
-ngspice runs beside it (commit c70466d) the same deck took 20.6 CPU-s a clock. The aim is 15 at
-ss_cold (`signoff/pending`, cpu_per_clock).
+Per modulator clock, the shim's dc run at tt took 3,377 CPU-s for the 172.5 clocks of its
+ramp, reset and record, 19.6 CPU-s a clock. The aim is 15 at ss_cold (`signoff/pending`,
+cpu_per_clock).
 
-The whole run exited with status 0 after 6,554 s of wall time (109 minutes, over the aim of
-75) and 43,595 CPU-s of simulator processes (12.1 CPU-hours). Both configurations ended SIGNOFF
-OPEN, 98 pytest and 306 tcltest cases passed, and the three planted faults of
-`signoff/luazero.toml` were caught in one round of 384 s. The trim bench took 45 % of the CPU.
-Under signoff the dc deck at tt ran out of its 75 minutes, where it had stopped at 41.7 us in
-the run of 557cb4c; the other whole-circuit decks stopped where they did then. The shim's dc and
-sine runs each ran about 84 minutes at a core of their own, while the same dc deck had taken
-3,359 CPU-s with four other runs on the machine (commit c70466d): with every core busy, a
-PSP103 evaluation costs about half as much again. `signoff run` starts its runs in the order of
-the rows, so the 20 model samples go ahead of the trim runs, and with eight at once the last two
-trim samples waited for the whole-circuit decks of dc and sine to stop and then ran alone for
-their last 25 minutes on a machine that was otherwise idle. `make check` now gives `signoff run`
-one and a half runs a core (`SIGNOFF_JOBS`, 12 on 8 cores), so that every trim run starts in the
-first minutes, and the trim bench 120 minutes against the 60 that its runs came near with eight
-at once. That setting was not run whole on a clean clone (`signoff/pending`, ci_time).
+The whole run exited with status 0 after 4,212 s of wall time (70 minutes, inside the aim of
+75), with 27,160 CPU-s of its own simulator processes (7.5 CPU-hours). `signoff/luazero.toml`
+ended SIGNOFF OPEN and `signoff/opamp.toml` SIGNOFF PASS, 98 pytest and 318 tcltest cases
+passed, and the three planted faults of `signoff/luazero.toml` were caught in one round of 184
+s. The trim bench took 44 % of the CPU. Under signoff the dc deck stopped at 30.8, 15.5, 0.96
+and 5.5 us at tt, ss_hot, ss_cold and ff_cold, against 54.0 us for the whole record, and the
+sine deck at 33.3 us. With twelve signoff runs at once every trim run started in the first
+minutes, and the shim's dc run at tt, the longest of the run, took 56 minutes.
 
 ## Tools
 
@@ -465,19 +473,18 @@ shim's figures stand in for those rows; they are not a sign-off.
 | command | what it runs through the shim |
 |---|---|
 | `make limshim` | dc, sine and quantizer at tt, one process each; `make check` runs it beside `signoff run` |
-| `make limshim-corners` | dc at ss_hot, ss_cold and ff_cold, one process each |
+| `make limshim-corners` | dc at ss_hot, ss_cold and ff_cold and at the crossings ff_hot_lv and ff_hot_hv, one process each |
 | `make crossed` | the block benches in `CROSSED_BENCHES` at every corner of `sim/crossed_corners.toml`, `CROSSED_JOBS` at a time, with a summary |
 | `make limshim-run BENCH=trim CORNER=ss_cold` | one bench at one corner, locked or crossed |
 
-The dc deck at the other three corners is a make target of its own and not yet part of CI. The
-clean-clone run of 75bdb3a took 50 minutes without them, with all 8 cores busy through its 37
-minutes of specification rows, and each of the three runs costs about 45 CPU-minutes, so with
-them CI would take an estimated 70 to 90 minutes of its 120. That was not tried, so they stand
+The dc deck at the other three locked corners and at the two fast, hot crossings is a make
+target of its own and not part of CI: each run took about an hour with eight to ten runs on
+the 8 cores, and CI already takes most of its 120 minutes with the deck at tt alone. They stand
 as `limshim_corners_in_ci` in `signoff/pending`, and the results table gives their figures with
-the commit they ran on.
+the change they ran on.
 
-The crossed corners are ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, sf and fs at typical,
-ss with bcs passives and ff with wcs passives. The kit's `cornerDIO.lib` has no sf or fs
+The crossed corners are ss at -40 C and 1.32 V, ff at 85 C at 1.08 V and at 1.32 V, sf and fs
+at typical, ss with bcs passives and ff with wcs passives. The kit's `cornerDIO.lib` has no sf or fs
 section, so those two corners use the typical diodes. `make crossed` runs outside CI because
 the trim bench alone takes 20 CPU-minutes or more a corner.
 
