@@ -406,3 +406,9 @@ Findings of the review of the drawn opamp and the loop model
      - blocks dc_accuracy
      - PMOS cascodes 0.5 um long, NMOS cascodes 32 um wide.
      - Row ``dc_accuracy_windows``; crossing ff_hot_hv.
+   * - 38
+     - The README lacked operating conditions and a code's value, and put the reversed opamp
+       gain near full scale alone.
+     - misleads users
+     - Conditions table and code value; reversal at any output state.
+     - Documents only; no run.

@@ -559,9 +559,13 @@ Opamp gain reversed at mismatch samples
 
 The model bench now reads the opamp's gain and its phase at 10 Hz at seven output states and
 fails a run whose phase lies beyond 90 degrees. At sample 4 of tt, ss_hot and ff_cold and at
-samples 2 and 4 of ss_cold the gain is reversed at -0.73 V or -0.5 V of differential output, at
-62.5 to 97.0 dB: the first-stage loads cancel their conductance only as far as they match, and
-near the full-scale state the stage's conductance turns negative. Those runs give no figure, so
+samples 3 and 4 of ss_cold the gain is reversed, at 60.0 to 91.8 dB, at -0.73 V of differential
+output and at 0 V for sample 3 of ss_cold (signoff run in the clean-clone run of 162f1d2): the
+first-stage loads cancel their conductance only as far as they match, and mismatch can turn the
+stage's conductance negative at any output state, mid-scale included; a modulator with such a
+sample converts with a dc error several times the dc row's limit (seen in a whole-modulator run
+at a typical sample outside the project's benches; no bench of the project runs one). Those runs
+give no figure, so
 ``offset_in_trim_range`` stands in ``signoff/pending`` until the first stage is redesigned with
 loads whose gain is set by output conductance.
 

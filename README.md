@@ -22,6 +22,25 @@ devices, cap_cmim and sg13g2_stdcell cells.
  clk -> luazero_clockgen --> luazero_sar_logic (roles, bits, code[3:0]) 
 ```
 
+### Operating conditions
+
+Every bench that holds the references, vcm or the bias sets them to these values, and every
+figure in this README holds for them. The source impedances are those of `benches/dc.sp`.
+
+| pin | condition | source impedance |
+|---|---|---|
+| vdd, vdig | 1.2 V at tt; 1.08 to 1.32 V at the other corners, each setting its own | 0.5 ohm |
+| vrefp | 0.93 V | 10 ohm |
+| vrefn | 0.27 V | 10 ohm |
+| vcm | 0.6 V | 10 ohm |
+| ibias | 10 uA sunk by the pin (an NMOS diode to vss in `luazero_bias`) | current source from vdd |
+| vinp, vinn | common mode 0.6 V, differential full scale ±0.6 V | 500 ohm a side |
+| clk, rst_n | 3.2 MHz clock, 0 to vdig | 50 ohm |
+
+Code c of code[3:0] stands for (2c − 15)/15 × (vrefp − vrefn), from −0.66 V at code 0 to
++0.66 V at code 15 with these references, so the mean of those levels over the 128-clock dc
+window is the differential input, and every "% FS" in the project is of 0.6 V.
+
 ## Status
 
 Every block, the top level `cells/luazero.spice` and the benches of the transistor rows exist.
@@ -38,8 +57,10 @@ crossings of fast devices at 85 C. The loop model
 (see "Loop model" below) takes its parameters from block runs at each corner and mismatch
 sample, with the opamp's noise frozen on the summing nodes, its gain against the output state
 and the comparator's capacitance on the converting pair, and meets the sndr row by 0.8 dB. Its per-sample SNDR misses the project row `sndr_worst_seed`, and at five mismatch
-samples the opamp's gain is reversed near the full-scale state, so the model bench fails there
-and `offset_in_trim_range` stands in `signoff/pending`. The model's residue gain sits 0.017
+samples the opamp's gain is reversed, so the model bench fails there and `offset_in_trim_range`
+stands in `signoff/pending`. Mismatch can reverse the first stage's gain at any output state,
+mid-scale included, and a modulator with such a sample converts with a dc error several times
+the dc row's limit. The model's residue gain sits 0.017
 below the transistors' at tt (project row `model_residue_gain`). The opamp's gain at the
 full-scale state (row `fullscale_gain`) and the calibration logic stand in `signoff/pending`
 too. With fast devices at 85 C the opamp's first stage has the least room of any corner: its
