@@ -62,8 +62,8 @@ from ``make crossed`` on the cells of commit ea6b22d (schematic), whose clock ge
 blocks are the present ones, and the clock generator alone was run at ff_hot_hv on the present
 cells; the quantizer holds no opamp and was not run at ff_hot_hv. The trim rows come from
 ``make crossed`` on the cells of commit 2aa1fec, with the opamp before 162f1d2, and were
-not run again or at ff_hot_hv. The dc rows come from ``make limshim-corners`` on the present
-cells with the opamp extracted.
+not run again or at ff_hot_hv. The dc rows come from ``make limshim-corners`` on the cells and
+layout of commit 162f1d2 in a scratch copy, with the opamp extracted.
 
 .. list-table::
    :header-rows: 1

@@ -411,42 +411,40 @@ elapsed time, so the CPU figures here come from the operating system: `make chec
 every 2 s by the folder it runs in, and prints the sums by run at the end. The last 2 s of a
 run are lost, and the Tcl of a command bench (the model's spectra) is not counted.
 
-CPU of each run in the clean-clone `.ci/run` of commit 162f1d2 (empty HOME, `../shared` beside
-it, 8 cores, `signoff run` with 12 runs at once). For its first 28 minutes two scratch runs of
-the dc deck through the shim ran beside it on the same machine; `tcl/cpu_watch.tcl` listed
-them by their folders (`build/limshim/dc/ff_hot_lv` and `ff_hot_hv` of another checkout,
-6,551 CPU-s), and they are left out below.
+CPU of each run in the clean-clone `.ci/run` of commit cb335c3, whose cells, benches and
+layout are those of 162f1d2 (empty HOME, `../shared` beside it, 8 cores, nothing else on the
+machine, `signoff run` with 12 runs at once):
 
 | run | corners and samples | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| shim: dc at tt (160-clock record) | tt | 3,377 | 3,377 |
-| shim: sine at tt | tt | 2,957 | 2,957 |
-| shim: quantizer at tt | tt | 672 | 672 |
-| trim (199 clocks, reltol 1e-4) | 4 corners, 5 samples at tt | 1,285 to 1,367 | 11,876 |
-| dc under signoff, to its stop | 4 corners | 19 to 1,870 | 2,808 |
-| sine under signoff, to its stop | tt | 2,011 | 2,011 |
-| quantizer under signoff, to its stop | 4 corners | 8 to 616 | 1,365 |
-| model, ngspice and Icarus only | 4 corners, nominal and 5 samples | 13 to 44 | 786 |
-| trim_carry (31 clocks) | tt | 223 | 223 |
-| settle | 4 corners | 65 to 72 | 274 |
-| stability, swing, clockgen | 4 corners each | 2 to 25 | 158 |
-| fault crossed_compensation: stability | 4 corners | 13 to 27 | 77 |
-| fault sampler_msb_group_short: model | 4 corners | 26 to 33 | 119 |
-| fault trim_series_cap_unreset: trim_carry | tt | 181 | 181 |
-| unit tests, the layout and the fault builds | | | 277 |
+| shim: dc at tt (160-clock record) | tt | 3,263 | 3,263 |
+| shim: sine at tt | tt | 2,887 | 2,887 |
+| shim: quantizer at tt | tt | 607 | 607 |
+| trim (199 clocks, reltol 1e-4) | 4 corners, 5 samples at tt | 1,240 to 1,333 | 11,517 |
+| dc under signoff, to its stop | 4 corners | 15 to 1,799 | 2,673 |
+| sine under signoff, to its stop | tt | 1,973 | 1,973 |
+| quantizer under signoff, to its stop | 4 corners | 10 to 616 | 1,367 |
+| model, ngspice and Icarus only | 4 corners, nominal and 5 samples | 11 to 43 | 702 |
+| trim_carry (31 clocks) | tt | 201 | 201 |
+| settle | 4 corners | 62 to 71 | 261 |
+| stability, swing, clockgen | 4 corners each | 2 to 27 | 171 |
+| fault crossed_compensation: stability | 4 corners | 16 to 35 | 101 |
+| fault sampler_msb_group_short: model | 4 corners | 44 to 58 | 194 |
+| fault trim_series_cap_unreset: trim_carry | tt | 235 | 235 |
+| unit tests, the layout and the fault builds | | | 280 |
 
-Per modulator clock, the shim's dc run at tt took 3,377 CPU-s for the 172.5 clocks of its
-ramp, reset and record, 19.6 CPU-s a clock. The aim is 15 at ss_cold (`signoff/pending`,
+Per modulator clock, the shim's dc run at tt took 3,263 CPU-s for the 172.5 clocks of its
+ramp, reset and record, 18.9 CPU-s a clock. The aim is 15 at ss_cold (`signoff/pending`,
 cpu_per_clock).
 
-The whole run exited with status 0 after 4,212 s of wall time (70 minutes, inside the aim of
-75), with 27,160 CPU-s of its own simulator processes (7.5 CPU-hours). `signoff/luazero.toml`
+The whole run exited with status 0 after 3,774 s of wall time (63 minutes, inside the aim of
+75), with 26,432 CPU-s of its own simulator processes (7.3 CPU-hours). `signoff/luazero.toml`
 ended SIGNOFF OPEN and `signoff/opamp.toml` SIGNOFF PASS, 98 pytest and 318 tcltest cases
-passed, and the three planted faults of `signoff/luazero.toml` were caught in one round of 184
+passed, and the three planted faults of `signoff/luazero.toml` were caught in one round of 242
 s. The trim bench took 44 % of the CPU. Under signoff the dc deck stopped at 30.8, 15.5, 0.96
 and 5.5 us at tt, ss_hot, ss_cold and ff_cold, against 54.0 us for the whole record, and the
 sine deck at 33.3 us. With twelve signoff runs at once every trim run started in the first
-minutes, and the shim's dc run at tt, the longest of the run, took 56 minutes.
+minutes, and the shim's dc run at tt, the longest of the run, took 54 minutes.
 
 ## Tools
 
@@ -500,7 +498,8 @@ shim's figures stand in for those rows; they are not a sign-off.
 
 The dc deck at the other three locked corners and at the two fast, hot crossings is a make
 target of its own and not part of CI: each run took about an hour with eight to ten runs on
-the 8 cores, and CI already takes most of its 120 minutes with the deck at tt alone. They stand
+the 8 cores, and CI took 3,774 s of its 7,200 with the deck at tt alone (clean-clone run of
+cb335c3). They stand
 as `limshim_corners_in_ci` in `signoff/pending`, and the results table gives their figures with
 the change they ran on.
 
